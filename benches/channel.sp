@@ -1,0 +1,24 @@
+* channel: every mode in a short sequence
+.include ../spice/strobe_channel.spice
+.include fixture.spice
+.include channel_stimulus.spice
+
+.param code=32
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(sin) v(stp) v(vthrs) v(vbls) v(tests) v(xch.ready) v(hit) v(halfd) v(halfa) v(xch.xcore.cp) v(xch.xcore.cn)
+op
+if v(hit) > v(halfd)
+  echo Error: HIT is high before the stimulus
+end
+if abs(v(xch.xcore.cp) - v(xch.xcore.cn)) < 0.5
+  echo Error: CP and CN are less than 0.5 V apart before the stimulus
+end
+
+tran 0.5n $&stimulus_end 0 0.5n
+linearize v(sin) v(stp) v(vthrs) v(vbls) v(tests) v(xch.ready) v(hit) v(halfd) v(halfa)
+wrdata hits.txt v(sin) v(stp) v(vthrs) v(vbls) v(tests) v(xch.ready) v(hit) v(halfd) v(halfa)
+.endc
+.end

@@ -1,0 +1,56 @@
+* noise: input-referred noise at the baseline, and the fast gain's flatness
+.include ../spice/strobe_channel.spice
+.include fixture.spice
+
+.param threshold_mv=20
+.param code=32
+
+VTHRS  VTHRS 0     {1.0 + threshold_mv*1m}
+VEN    ENS   0     {vdd}
+VTEST  TESTS 0     0
+VTP    STP   0     1.0
+* The shaper's 1 kOhm is made noiseless here, so only the channel is counted.
+VIN    SIN   0     dc 1.0 ac 1
+RINQ   SIN   INQ   1k noisy=0
+VINQ   INQ   IN    0
+BTEMP  TEMPC 0     V = temper                  $ the corner's temperature, for kT
+
+.control
+op
+if v(hit) > v(halfd)
+  echo Error: HIT is high before the stimulus
+end
+if abs(v(xch.xcore.cp) - v(xch.xcore.cn)) < 0.5
+  echo Error: CP and CN are less than 0.5 V apart before the stimulus
+end
+* Vectors die with their plot, so what later steps need is kept in variables.
+let kt4 = 4*1.380649e-23*(273.15 + v(tempc))
+let gm_sum = 1/@m.xch.xcore.xcmp.xmcp.msky130_fd_pr__nfet_01v8_lvt[gm] + 1/@m.xch.xcore.xcmp.xmcn.msky130_fd_pr__nfet_01v8_lvt[gm]
+set kt4 = "$&kt4"
+set inverse_gm = "$&gm_sum"
+
+* Gain from IN to OP-ON, flat within 2 % from 10 kHz to 5 MHz
+ac dec 20 10k 5meg
+let gain = abs(v(xch.xcore.op) - v(xch.xcore.on))
+meas ac gain_low find gain at=10k
+meas ac gain_max max gain
+meas ac gain_min min gain
+let flatness_pct = 100*max(gain_max - gain_low, gain_low - gain_min)/gain_low
+print gain_low flatness_pct
+set gain = "$&gain_low"
+
+* Preamp noise at OP-ON, referred to IN
+noise v(xch.xcore.op, xch.xcore.on) vin dec 20 1k 100meg
+setplot noise2
+let preamp_uv = inoise_total*1e6
+
+* Comparator share. ngspice can't give the noise of a latch sitting in one
+* state, so it is estimated from its pair's thermal noise at the operating
+* point, 2 x 4kT x 2/gm (the kit's channel-noise factor is close to 2), flat
+* over 1 kHz to 100 MHz and divided by the preamp gain.
+let density = sqrt($kt4*2*$inverse_gm)
+let comparator_uv = density*sqrt(100e6 - 1e3)/$gain*1e6
+let noise_uv = sqrt(preamp_uv^2 + comparator_uv^2)
+print preamp_uv comparator_uv noise_uv
+.endc
+.end

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+# =============================================================================
+# trim.py    trim search and trimmed threshold error of one sample
+# =============================================================================
+"""Command bench: finds the trim code for the 20 mV setting, holds it, and
+prints the error at 5, 20 and 50 mV and the false hits while waking."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel_deck  # noqa: E402
+import hits  # noqa: E402
+
+SEARCH_SETTING = 20.0
+SETTINGS = (5.0, 20.0, 50.0)
+CODES = 64
+MID_CODE = 32
+NOMINAL_STEP_MV = 1.17
+WINDOW = 3
+SPAN_MV = 1.5
+# A trip that is not found inside its ramp puts the error past any limit.
+OUT_OF_RANGE_MV = 1000.0
+
+
+# -----------------------------------------------------------------------------
+# Decisions
+# -----------------------------------------------------------------------------
+
+def estimate_code(offset_mv):
+    """The code that the nominal step says cancels an untrimmed offset."""
+    return min(CODES - 1, max(0, MID_CODE - round(offset_mv / NOMINAL_STEP_MV)))
+
+
+def choose_code(balance_mv, comparator_mv, setting_mv=SEARCH_SETTING):
+    """The code whose threshold, balance point plus the comparator's share,
+    lies nearest the setting. balance_mv maps codes to balance points."""
+    if not balance_mv:
+        raise ValueError("no code has a balance point")
+    return min(sorted(balance_mv), key=lambda code: abs(balance_mv[code] + comparator_mv - setting_mv))
+
+
+def worst_error(trips_mv):
+    """The largest distance of a trip from its setting; a missing trip is out of range."""
+    if not trips_mv:
+        raise ValueError("no trip was measured")
+    return max(OUT_OF_RANGE_MV if trip is None else abs(trip - setting) for setting, trip in trips_mv.items())
+
+
+def volts_to_mv(trip):
+    """A trip point on IN, in mV above the 1.0 V baseline; None stays None."""
+    return None if trip is None else (trip - 1.0) * 1000
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def sources(setting, code, span, pulses=False):
+    """Fixture sources: a ramp of 20 mV/us from span below the setting, or, with
+    pulses, a wake at 0.5 us with IN at the baseline and two pulses of twice
+    the setting at 2.5 and 3.5 us."""
+    mode = 1 if pulses else 0
+    return f""".param threshold_mv={setting:g}
+.param code={code}
+.param span_mv={span:g}
+.param mode={mode}
+VTHRS  VTHRS 0 {{1.0 + threshold_mv*1m}}
+VEN    ENS   0 PWL(0 {{vdd*(1-mode)}} 0.5u {{vdd*(1-mode)}} 0.501u {{vdd}})
+VTEST  TESTS 0 0
+VTP    STP   0 1.0
+VIN    SRAMP 0 dc 1.0 PWL(0 {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}} 0.2u {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}}
++                 {{0.2u + span_mv/10*1u}} {{1.0 + (1-mode)*(threshold_mv+span_mv)*1m}})
+.func crrc(t) {{t > 0 ? (t/3e-08)*exp(1 - t/3e-08) : 0}}
+BPUL   SIN   0 V = V(SRAMP) + {{mode}}*(2*threshold_mv*1m*crrc(time-2.5u) + 2*threshold_mv*1m*crrc(time-3.5u))
+"""
+
+
+SAVE = "save v(in) v(hit) v(halfd) v(halfa) v(sin) v(stp) v(vthrs) v(vbls) v(tests) v(xch.ready) v(xch.xcore.cp) v(xch.xcore.cn) v(xch.xcore.op) v(xch.xcore.on)"
+
+
+def ramp_lines(name, span):
+    return [f"tran 2n {0.25 + span / 10:g}u", f"meas tran {name} find v(in) when v(hit)=v(halfd) rise=1 from=0.21u"]
+
+
+def untrimmed_deck():
+    """Rising trip at the mid code, over 40 mV either side of the setting."""
+    return sources(SEARCH_SETTING, MID_CODE, 40) + "\n".join([".control", SAVE, channel_deck.PRECHECK, *ramp_lines("trip_mid", 40), ".endc"])
+
+
+def balance_points(code, centre_mv):
+    return [(f"{side}_{code}", centre_mv + offset) for side, offset in (("a", -SPAN_MV), ("b", SPAN_MV))]
+
+
+def balance_deck(codes, trip_mid_mv, vdd):
+    """OP - ON at two inputs either side of each code's expected balance point."""
+    lines = [".control", SAVE, channel_deck.PRECHECK]
+    for code in codes:
+        lines.append(channel_deck.trim_bits(code, vdd))
+        for name, point in balance_points(code, trip_mid_mv + (code - MID_CODE) * NOMINAL_STEP_MV):
+            lines += [f"alter vin dc = {1.0 + point / 1000:.7f}", "op", f"let d_{name} = v(xch.xcore.op) - v(xch.xcore.on)", f"print d_{name}"]
+    return sources(SEARCH_SETTING, MID_CODE, 40) + "\n".join(lines + [".endc"])
+
+
+def balance(values, codes, trip_mid_mv):
+    found = {}
+    for code in codes:
+        (name_a, point_a), (name_b, point_b) = balance_points(code, trip_mid_mv + (code - MID_CODE) * NOMINAL_STEP_MV)
+        if f"d_{name_a}" in values and f"d_{name_b}" in values:
+            found[code] = channel_deck.crossing((point_a, values[f"d_{name_a}"]), (point_b, values[f"d_{name_b}"]))
+    return found
+
+
+def verify_deck(code):
+    """Rising trip at each setting with the code held, then a wake at 5 mV
+    with the input at the baseline, followed by two pulses that must fire."""
+    control = [".control", SAVE, channel_deck.PRECHECK]
+    for setting in SETTINGS:
+        control += [f"alterparam threshold_mv = {setting:g}", "reset", *ramp_lines(f"trip_{int(setting)}", 20)]
+    control += ["alterparam threshold_mv = 5", "alterparam mode = 1", "reset",
+                "set wr_singlescale", "set wr_vecnames", "tran 1n 4.5u 0 1n",
+                "linearize " + " ".join(hits.COLUMNS[1:]), "wrdata hits.txt " + " ".join(hits.COLUMNS[1:]), ".endc"]
+    # The check before the stimulus runs at the search setting: at 5 mV a
+    # sample whose release point is under the baseline can sit with HIT high,
+    # which the wake run below counts.
+    return sources(SEARCH_SETTING, code, 20) + "\n".join(control)
+
+
+# -----------------------------------------------------------------------------
+# One sample
+# -----------------------------------------------------------------------------
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    trip_mid = volts_to_mv(channel_deck.simulate("untrimmed", untrimmed_deck(), folder).get("trip_mid"))
+    if trip_mid is None:
+        # The untrimmed trip lies outside the search ramp, so the sample can't be trimmed.
+        print(f"offset_mv = {OUT_OF_RANGE_MV:g}")
+        print(f"code = {MID_CODE}")
+        print(f"error_mv = {OUT_OF_RANGE_MV:g}")
+        return
+
+    start = estimate_code(trip_mid - SEARCH_SETTING)
+    window = range(max(0, start - WINDOW), min(CODES, start + WINDOW + 1))
+    codes = sorted({MID_CODE, *window})
+    points = balance(channel_deck.simulate("balance", balance_deck(codes, trip_mid, vdd), folder), codes, trip_mid)
+    if MID_CODE not in points:
+        raise RuntimeError("no balance point at the mid code")
+    # The comparator's share is the rising trip less the balance point, the same at every code.
+    comparator = trip_mid - points[MID_CODE]
+    code = choose_code({code: points[code] for code in window if code in points}, comparator)
+
+    checked = channel_deck.simulate("verify", verify_deck(code), folder)
+    trips = {setting: volts_to_mv(checked.get(f"trip_{int(setting)}")) for setting in SETTINGS}
+    wake = hits.count(hits.read_table(folder / "hits.txt"))
+
+    print(f"offset_mv = {trip_mid - SEARCH_SETTING:.4f}")
+    print(f"code = {code}")
+    for setting, trip in trips.items():
+        print(f"trip_{int(setting)}_mv = {OUT_OF_RANGE_MV if trip is None else trip:.4f}")
+    print(f"error_mv = {worst_error(trips):.4f}")
+    print(f"comparator_share_mv = {comparator:.4f}")
+    print(f"false_hits = {wake['errors']}")
+    print(f"wake_extra = {wake['extra']}")
+    print(f"pulse_missing = {wake['missing']}")
+
+
+if __name__ == "__main__":
+    main()

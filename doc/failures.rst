@@ -1,0 +1,95 @@
+=====================
+Design failure record
+=====================
+
+Each entry gives what failed, its cause and the fix. Figures come from
+``signoff sim`` runs of the schematic at the corner named.
+
+1. Systematic trip offset from unequal standing currents
+========================================================
+
+The first preamp tripped 4.8 mV above its setting at tt with no mismatch. GT's
+tail was one nfet of W=8 and GD's sinks two of W=4, so the standing currents on
+GP and GN differed by 0.8 uA through 24 kOhm. Every current sink is now a
+repeated copy of the bias cell's NB unit (nfet_01v8 W=2 L=1), and GT, GD and
+each input device are built from the same lvt unit. The offset fell to 0.0 mV
+and the 1:1 scale held at tt and ss_cold (5, 20 and 50 mV settings trip at
+4.9, 19.6 and 49.2 mV on the preamp's balance point).
+
+2. Output stage tripped on absolute levels
+==========================================
+
+An nfet follower into a plain NAND switched at a fixed CP voltage (1.1 to
+1.4 V), while the comparator's jump sits one pfet Vgs below VDDA, so the stage
+fired before the comparator at ff_hot and never released at ss_cold. A
+replica follower now supplies the first stage (VR, one follower Vgs below
+VDDA), whose pfet is the comparator load's device type and length against an
+NB current, so its trip follows the loads. A cross-coupled restorer brings the
+VR-level signal back to VDDA.
+
+3. Level restorer too weak at ss_cold
+=====================================
+
+With VR only 1.0 V at ss_cold, nfets of W=1 could not overturn the restorer's
+pfets, and HIT released 23 mV late. The nfets went to W=2 and the pfets to
+L=1.
+
+4. Hysteresis collapsed at high common mode
+===========================================
+
+With the comparator pair at L=0.25 the hysteresis at ff_hot (common mode
+1.06 V) was a third of that at 0.7 V. Drain-induced threshold shift in the
+short pair opposed the load's positive feedback. The pair went to L=1, and the
+loads to L=1 for the same reason; the in-channel hysteresis spread across
+corners fell from 6:1 to about 2:1.
+
+5. Comparator far too slow with large loads
+===========================================
+
+Loads of W=10 L=2 put about 0.5 pF on CP and CN, and the delay at 10 mV
+overdrive was 22 ns at tt. The loads were cut to W=4 L=1 and the tail raised
+to 60 uA, which brought the delay to about 9.5 ns on the core alone. The
+8 ns row is still missed; see signoff/pending.
+
+6. Vectors lost between analyses in benches
+===========================================
+
+ngspice drops a vector with the plot that made it, so a measure taken in one
+transient was gone in the next and the delay bench read nothing. Benches now
+carry such values as control variables (``set``).
+
+7. Bias line settling counted from the start of the supply ramp
+===============================================================
+
+The bias cell's start-up figure was 1.13 to 1.26 us because the unit currents
+follow VDDA during its own 1 us ramp. The figure now counts from the end of
+the ramp, when the supply has arrived; the cell then settles in 0.13 to
+0.26 us.
+
+8. Bias temperature loop without headroom
+=========================================
+
+A Vsg-over-R loop made of pfet_01v8 needs about 2 V at 5 uA and could not run
+at 1.62 V. It now uses pfet_01v8_lvt in its own well.
+
+9. Trim string segments 28 % low
+================================
+
+Segments were sized for two heads, but the kit's res_high_po model has one
+(about 221 Ohm at 1.41 um). The step was 5.7 mV instead of 8 mV. Each segment
+is now L=2.26.
+
+10. Trim inverter leakage at ff_hot
+===================================
+
+Minimum-length pfets in the trim bit buffers leaked 0.22 uA at ff, 85 C. They
+now use L=0.25.
+
+11. Mux select glitch
+=====================
+
+The first mux (switches of W=60, sharp select edges) threw 50 to 115 mV onto
+INP when TEST changed at the baseline, enough to fire HIT at any setting. The
+switches were cut to pfet_01v8_lvt W=22 L=0.35 and nfet_01v8_lvt W=4 L=0.15,
+each gate got its own RC-slowed line, and the paths switch make-before-break.
+The glitch is now under 0.7 mV at every corner.

@@ -1,0 +1,63 @@
+* =============================================================================
+* strobe_output.spice    follower, level restorer and VDDD driver
+* =============================================================================
+
+.subckt strobe_output CP NB READY HIT VDDA VDDD VSS
+
+* -----------------------------------------------------------------------------
+* Follower and its replica
+* -----------------------------------------------------------------------------
+* Both sit in isolated p-wells with the body on the source. The replica puts
+* the first inverter's supply VR one follower Vgs below VDDA, so the shift
+* cancels and the trip on CP is VDDA less a pfet threshold, which is how the
+* comparator's own levels move over corners and supply.
+XMF    VDDA CP   FO   FO   sky130_fd_pr__nfet_01v8_lvt W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion at 15 uA
+XMFS1  FO   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 3 NB units, 15 uA
+XMFS2  FO   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFS3  FO   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR    VDDA VDDA VR   VR   sky130_fd_pr__nfet_01v8_lvt W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of XMF
+XMRS1  VR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 3 NB units, 15 uA
+XMRS2  VR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRS3  VR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCR    VR   VSS  sky130_fd_pr__cap_mim_m3_1 W=8 L=8                                                $ about 0.15 pF, holds VR while the inverters switch
+
+* -----------------------------------------------------------------------------
+* Stages on VR
+* -----------------------------------------------------------------------------
+* The first stage is a comparator load's device type and length against one
+* NB unit. It trips at about a third of a load's balanced current density,
+* inside the step that CP takes when the comparator flips, at every corner.
+XMAP   FA   FO   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=6 L=1    ad=2.03 as=2.03 pd=14.58 ps=14.58  $ 5 uA over 7 um, a third of a load's density
+XMAN1  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 3 NB units, 15 uA
+XMAN2  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAN3  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBP   FB   FA   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt: VR is only 1 V at ss_cold
+XMBN   FB   FA   VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
+* Level restorer to VDDA
+* -----------------------------------------------------------------------------
+* FB is high on a hit, so XH goes to VDDA.
+XMLN1  XL   FB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VR is only 1 V at ss_cold
+XMLN2  XH   FA   VSS  VSS  sky130_fd_pr__nfet_01v8     W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLP1  XL   XH   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.84 L=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ weak, so the nfets win
+XMLP2  XH   XL   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.84 L=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* -----------------------------------------------------------------------------
+* Gate with READY, then the driver on VDDD
+* -----------------------------------------------------------------------------
+XMGP1  HB   XH    VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGP2  HB   READY VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGN1  HB   XH    GX   VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGN2  GX   READY VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDP   HIT  HB    VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 fF and an inverter in about 0.2 ns
+XMDN   HIT  HB    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+CWFO   FO   VSS 5f   $ estimated wire load
+CWXH   XH   VSS 3f   $ estimated wire load
+CWHB   HB   VSS 3f   $ estimated wire load
+
+.ends strobe_output

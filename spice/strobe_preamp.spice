@@ -1,0 +1,144 @@
+* =============================================================================
+* strobe_preamp.spice    resistor-loaded preamplifier with threshold level shift
+* =============================================================================
+
+.subckt strobe_preamp INP VBL VTHR VDAC VMID NB PB OP ON VDDA VSS
+
+* Every current sink is a copy of the bias cell's NB unit (nfet_01v8 W=2 L=1),
+* repeated rather than widened, so that ratios hold without width effects.
+* GT, GD and each input device are built from one lvt unit (W=8 L=0.5) for
+* the same reason: the 1:1 threshold rests on the GT to pair ratio.
+
+* -----------------------------------------------------------------------------
+* Input pair and tail
+* -----------------------------------------------------------------------------
+* DP is the drain of the reference (VBL) side, so OP rises with INP.
+XMIN1  DN   INP  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four lvt units a side, 40 uA near weak inversion, 16 um2 for offset
+XMIN2  DN   INP  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMIN3  DN   INP  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMIN4  DN   INP  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRF1  DP   VBL  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRF2  DP   VBL  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRF3  DP   VBL  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRF4  DP   VBL  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMTL1  TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 NB units, 80 uA
+XMTL2  TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL3  TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL4  TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL5  TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL6  TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL7  TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL8  TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL9  TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL10 TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL11 TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL12 TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL13 TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL14 TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL15 TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL16 TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* -----------------------------------------------------------------------------
+* Loads and shift network
+* -----------------------------------------------------------------------------
+* RL is one resistor unit and RS seven in series, so RS/RL = 7 holds over
+* process and temperature and the threshold maps 1:1.
+XRLP   VDDA DP   VSS  sky130_fd_pr__res_high_po_0p69 L=5.25  $ RL, about 3 kOhm
+XRLN   VDDA DN   VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSP1  DP   SP1  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25  $ RS = 7 RL, reference side
+XRSP2  SP1  SP2  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSP3  SP2  SP3  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSP4  SP3  SP4  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSP5  SP4  SP5  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSP6  SP5  SP6  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSP7  SP6  GP   VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSN1  DN   SN1  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25  $ RS = 7 RL, input side
+XRSN2  SN1  SN2  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSN3  SN2  SN3  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSN4  SN3  SN4  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSN5  SN4  SN5  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSN6  SN5  SN6  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRSN7  SN6  GN   VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+* CS bypasses RS for the signal and is the only low-pass on the shift
+* currents. Nothing else may hang on GP or GN, because a path to a supply
+* there would divide the fast gain.
+XCSP   DP   GP   sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ about 1.9 pF, corner near 2.5 MHz with RS
+XCSN   DN   GN   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* -----------------------------------------------------------------------------
+* Threshold transconductor GT
+* -----------------------------------------------------------------------------
+* One lvt unit a side against the pair's four, at the same current density,
+* so it compresses as the pair does and the threshold tracks to 50 mV.
+XMTH   GP   VTHR GTS  VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ quarter of the pair
+XMTB   GTD  VBL  GTS  VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMTT1  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 NB units, 20 uA
+XMTT2  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTT3  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTT4  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The idle drain sits near GP so that both devices see the same Vds.
+XRTD   VDDA GTD  VSS  sky130_fd_pr__res_high_po_0p69 L=75.3  $ about 36 kOhm
+
+* -----------------------------------------------------------------------------
+* Trim transconductor GD
+* -----------------------------------------------------------------------------
+* Each side has its own sink and the degeneration sits between the sources,
+* so it carries no standing current and costs no headroom. Its standing
+* 10 uA on GN matches GT's on GP.
+XMDM   GN   VMID GDA  VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same unit as GT
+XMDD   GDD  VDAC GDB  VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRDG1  GDA  GR1  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25  $ 16 RL in all, gD about gT/8
+XRDG2  GR1  GR2  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG3  GR2  GR3  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG4  GR3  GR4  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG5  GR4  GR5  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG6  GR5  GR6  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG7  GR6  GR7  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG8  GR7  GR8  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG9  GR8  GR9  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG10 GR9  GR10 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG11 GR10 GR11 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG12 GR11 GR12 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG13 GR12 GR13 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG14 GR13 GR14 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG15 GR14 GR15 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG16 GR15 GDB  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XMDA1  GDA  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 NB units, 10 uA
+XMDA2  GDA  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB1  GDB  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB2  GDB  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDD   VDDA GDD  VSS  sky130_fd_pr__res_high_po_0p69 L=75.3  $ idle drain near GN, as for GT
+
+* -----------------------------------------------------------------------------
+* Standing current return
+* -----------------------------------------------------------------------------
+* Matched PB units hand back half of GT's and GD's standing 10 uA at GP and
+* GN, which lifts both shift nodes and the comparator's common mode, so RL can
+* be larger for gain. The signal currents are untouched.
+XMPP   GP   PB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=4   L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one PB unit, 5 uA
+XMPN   GN   PB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=4   L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* -----------------------------------------------------------------------------
+* Followers
+* -----------------------------------------------------------------------------
+* Each follower sits in its own p-well over deep n-well with the body on its
+* source, so its shift carries no body effect at ss_cold.
+XMFP   VDDA GP   OP   OP   sky130_fd_pr__nfet_01v8_lvt W=16  L=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion at 10 uA, short for a small shift
+XMFN   VDDA GN   ON   ON   sky130_fd_pr__nfet_01v8_lvt W=16  L=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSP1  OP   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 NB units, 10 uA
+XMSP2  OP   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN1  ON   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN2  ON   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+CWDP   DP   VSS 20f  $ estimated wire load
+CWDN   DN   VSS 20f  $ estimated wire load
+CWGP   GP   VSS 10f  $ estimated wire load
+CWGN   GN   VSS 10f  $ estimated wire load
+CWOP   OP   VSS 25f  $ estimated wire load and well junction
+CWON   ON   VSS 25f  $ estimated wire load and well junction
+CWINP  INP  VSS 20f  $ estimated wire load
+
+.ends strobe_preamp

@@ -1,0 +1,155 @@
+# =============================================================================
+# test_trim.py    known answers for the trim search and sweep arithmetic
+# =============================================================================
+
+import pytest
+
+import channel_deck
+import trim
+import trimsweep
+
+
+# -----------------------------------------------------------------------------
+# Trim search
+# -----------------------------------------------------------------------------
+
+def test_estimate_code_direction():
+    # A trip 5.85 mV high needs the threshold lowered: five codes down.
+    assert trim.estimate_code(5.85) == 27
+    assert trim.estimate_code(-5.85) == 37
+
+
+def test_estimate_code_clipped_to_range():
+    assert trim.estimate_code(100.0) == 0
+    assert trim.estimate_code(-100.0) == 63
+
+
+def test_choose_code_nearest_setting():
+    balance = {30: 17.6, 31: 18.8, 32: 19.9, 33: 21.1}
+    assert trim.choose_code(balance, 0.0) == 32
+    # The comparator's share moves every code's threshold up by 1.2 mV.
+    assert trim.choose_code(balance, 1.2) == 31
+
+
+def test_choose_code_either_order():
+    forward = {10: 18.0, 11: 19.9}
+    backward = {11: 19.9, 10: 18.0}
+    assert trim.choose_code(forward, 0.0) == trim.choose_code(backward, 0.0) == 11
+
+
+def test_choose_code_needs_points():
+    with pytest.raises(ValueError):
+        trim.choose_code({}, 0.0)
+
+
+def test_worst_error_picks_largest_in_both_orders():
+    assert trim.worst_error({5.0: 5.4, 20.0: 19.0, 50.0: 52.5}) == pytest.approx(2.5)
+    assert trim.worst_error({50.0: 52.5, 20.0: 19.0, 5.0: 5.4}) == pytest.approx(2.5)
+    assert trim.worst_error({5.0: 2.0, 20.0: 20.5}) == pytest.approx(3.0)
+
+
+def test_worst_error_missing_trip_is_out_of_range():
+    assert trim.worst_error({5.0: 5.0, 20.0: None}) == trim.OUT_OF_RANGE_MV
+
+
+def test_worst_error_needs_a_trip():
+    with pytest.raises(ValueError):
+        trim.worst_error({})
+
+
+def test_volts_to_mv():
+    assert trim.volts_to_mv(1.0205) == pytest.approx(20.5)
+    assert trim.volts_to_mv(0.995) == pytest.approx(-5.0)
+    assert trim.volts_to_mv(None) is None
+
+
+def test_balance_interpolates_each_code():
+    # OP - ON rises 2 mV per mV of input and is zero 0.4 mV above the expected point.
+    codes, trip_mid = [31, 32], 20.0
+    values = {}
+    for code in codes:
+        for name, point in trim.balance_points(code, trip_mid + (code - 32) * trim.NOMINAL_STEP_MV):
+            values[f"d_{name}"] = 2e-3 * (point - (trip_mid + (code - 32) * trim.NOMINAL_STEP_MV + 0.4))
+    found = trim.balance(values, codes, trip_mid)
+    assert found[32] == pytest.approx(20.4)
+    assert found[31] == pytest.approx(20.4 - trim.NOMINAL_STEP_MV)
+
+
+def test_balance_skips_missing_code():
+    assert trim.balance({}, [31], 20.0) == {}
+
+
+# -----------------------------------------------------------------------------
+# Shared deck helpers
+# -----------------------------------------------------------------------------
+
+def test_crossing_known_answer_and_sign():
+    assert channel_deck.crossing((1.0, -0.01), (3.0, 0.03)) == pytest.approx(1.5)
+    assert channel_deck.crossing((1.0, 0.01), (3.0, -0.03)) == pytest.approx(1.5)
+
+
+def test_crossing_flat_refused():
+    with pytest.raises(ValueError):
+        channel_deck.crossing((1.0, 0.01), (2.0, 0.01))
+
+
+def test_trim_bits_msb_first():
+    lines = channel_deck.trim_bits(37, 1.8).split("\n")
+    assert lines == ["alter vt5 dc = 1.8", "alter vt4 dc = 0", "alter vt3 dc = 0",
+                     "alter vt2 dc = 1.8", "alter vt1 dc = 0", "alter vt0 dc = 1.8"]
+
+
+def test_trim_bits_range():
+    with pytest.raises(ValueError):
+        channel_deck.trim_bits(64, 1.8)
+
+
+def test_read_values_prints_and_measures():
+    text = "trip_mid            =  1.020500e+00 at=  2.1e-06\nd_a_3 = -1.5e-03\nnoise line\nname = garbage\n"
+    assert channel_deck.read_values(text) == {"trip_mid": 1.0205, "d_a_3": -1.5e-3}
+
+
+# -----------------------------------------------------------------------------
+# Trim sweep
+# -----------------------------------------------------------------------------
+
+def sweep_values(threshold_of):
+    values = {}
+    for code in range(trimsweep.CODES):
+        for side, offset in (("a", -trimsweep.SPAN_MV), ("b", trimsweep.SPAN_MV)):
+            point = trimsweep.expected_mv(code) + offset
+            values[f"d_{side}_{code}"] = 2e-3 * (point - threshold_of(code))
+    return values
+
+
+def test_sweep_known_answer():
+    points = trimsweep.thresholds(sweep_values(lambda code: -18.0 + 1.2 * code))
+    result = trimsweep.figures(points)
+    assert result["min_step_mv"] == pytest.approx(1.2)
+    assert result["down_mv"] == pytest.approx(38.4)
+    assert result["up_mv"] == pytest.approx(37.2)
+
+
+def test_sweep_catches_a_step_backwards():
+    def slipped(code):
+        return -18.0 + 1.2 * (code + 1 if code == 40 else code - 1 if code == 41 else code)
+    result = trimsweep.figures(trimsweep.thresholds(sweep_values(slipped)))
+    assert result["min_step_mv"] == pytest.approx(-1.2)
+    assert result["max_step_mv"] == pytest.approx(2.4)
+
+
+def test_sweep_down_and_up_have_their_signs():
+    result = trimsweep.figures(trimsweep.thresholds(sweep_values(lambda code: 60.0 - 1.2 * code)))
+    assert result["down_mv"] < 0 and result["up_mv"] < 0 and result["min_step_mv"] == pytest.approx(-1.2)
+
+
+def test_sweep_missing_value_refused():
+    values = sweep_values(lambda code: 1.2 * code)
+    del values["d_b_17"]
+    with pytest.raises(ValueError):
+        trimsweep.thresholds(values)
+
+
+def test_sweep_wrong_length_refused():
+    with pytest.raises(ValueError):
+        trimsweep.figures([1.0, 2.0])
