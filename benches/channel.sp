@@ -17,7 +17,7 @@ if abs(v(xch.xcore.cp) - v(xch.xcore.cn)) < 0.5
   echo Error: CP and CN are less than 0.5 V apart before the stimulus
 end
 
-tran 0.5n $&stimulus_end 0 0.5n
+tran 1n $&stimulus_end 0 1n
 linearize v(sin) v(stp) v(vthrs) v(vbls) v(tests) v(xch.ready) v(hit) v(halfd) v(halfa)
 wrdata hits.txt v(sin) v(stp) v(vthrs) v(vbls) v(tests) v(xch.ready) v(hit) v(halfd) v(halfa)
 .endc

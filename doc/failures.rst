@@ -48,17 +48,30 @@ corners fell from 6:1 to about 2:1.
 
 Loads of W=10 L=2 put about 0.5 pF on CP and CN, and the delay at 10 mV
 overdrive was 22 ns at tt. The loads were cut to W=4 L=1 and the tail raised
-to 60 uA, which brought the delay to about 9.5 ns on the core alone. The
-8 ns row is still missed; see signoff/pending.
+to 60 uA, which brought the delay to about 9.5 ns on the core alone. A
+pfet_01v8_lvt second stage on VR (1 V at ss_cold), the preamp followers at
+20 uA and the first output stage at 20 uA then took the core to 7.2 ns at tt
+and 8.5 ns at ss_cold at the 20 mV setting.
 
-6. Vectors lost between analyses in benches
+6. Raising the preamp gain starved the comparator at ss_cold
+============================================================
+
+RL of 4.2 kOhm put OP and ON at 0.58 V at ss_cold, where the lvt pair needs
+0.54 V of Vgs, and the comparator tail fell to 0.04 V; the trip moved from
+20 mV to 4 to 13 mV at ss_hot and ss_cold. Matched PB units now return 5 uA
+of GT's and GD's standing current at GP and GN, which lifts the comparator's
+common mode, and RL stays at 3 kOhm. Returning 8 uA with a larger RL failed
+the same way, because the return pfets then left saturation and shunted the
+shift current.
+
+7. Vectors lost between analyses in benches
 ===========================================
 
 ngspice drops a vector with the plot that made it, so a measure taken in one
 transient was gone in the next and the delay bench read nothing. Benches now
 carry such values as control variables (``set``).
 
-7. Bias line settling counted from the start of the supply ramp
+8. Bias line settling counted from the start of the supply ramp
 ===============================================================
 
 The bias cell's start-up figure was 1.13 to 1.26 us because the unit currents
@@ -66,26 +79,26 @@ follow VDDA during its own 1 us ramp. The figure now counts from the end of
 the ramp, when the supply has arrived; the cell then settles in 0.13 to
 0.26 us.
 
-8. Bias temperature loop without headroom
+9. Bias temperature loop without headroom
 =========================================
 
 A Vsg-over-R loop made of pfet_01v8 needs about 2 V at 5 uA and could not run
 at 1.62 V. It now uses pfet_01v8_lvt in its own well.
 
-9. Trim string segments 28 % low
-================================
+10. Trim string segments 28 % low
+=================================
 
 Segments were sized for two heads, but the kit's res_high_po model has one
 (about 221 Ohm at 1.41 um). The step was 5.7 mV instead of 8 mV. Each segment
 is now L=2.26.
 
-10. Trim inverter leakage at ff_hot
+11. Trim inverter leakage at ff_hot
 ===================================
 
 Minimum-length pfets in the trim bit buffers leaked 0.22 uA at ff, 85 C. They
 now use L=0.25.
 
-11. Mux select glitch
+12. Mux select glitch
 =====================
 
 The first mux (switches of W=60, sharp select edges) threw 50 to 115 mV onto

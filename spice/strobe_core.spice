@@ -8,6 +8,6 @@
 
 .subckt strobe_core INP VBL VTHR VDAC VMID NB PB READY HIT VDDA VDDD VSS
 XPRE   INP VBL VTHR VDAC VMID NB PB OP ON VDDA VSS strobe_preamp
-XCMP   OP ON NB CP CN VDDA VSS strobe_comparator
+XCMP   OP ON NB PB CP CN VDDA VSS strobe_comparator
 XOUT   CP NB READY HIT VDDA VDDD VSS strobe_output
 .ends strobe_core

@@ -11,14 +11,12 @@
 * the first inverter's supply VR one follower Vgs below VDDA, so the shift
 * cancels and the trip on CP is VDDA less a pfet threshold, which is how the
 * comparator's own levels move over corners and supply.
-XMF    VDDA CP   FO   FO   sky130_fd_pr__nfet_01v8_lvt W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion at 15 uA
-XMFS1  FO   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 3 NB units, 15 uA
+XMF    VDDA CP   FO   FO   sky130_fd_pr__nfet_01v8_lvt W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion at 10 uA
+XMFS1  FO   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2 NB units, 10 uA
 XMFS2  FO   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFS3  FO   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR    VDDA VDDA VR   VR   sky130_fd_pr__nfet_01v8_lvt W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of XMF
-XMRS1  VR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 3 NB units, 15 uA
+XMRS1  VR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2 NB units, 10 uA
 XMRS2  VR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRS3  VR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2 L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCR    VR   VSS  sky130_fd_pr__cap_mim_m3_1 W=8 L=8                                                $ about 0.15 pF, holds VR while the inverters switch
 
 * -----------------------------------------------------------------------------
@@ -27,10 +25,11 @@ XCR    VR   VSS  sky130_fd_pr__cap_mim_m3_1 W=8 L=8                             
 * The first stage is a comparator load's device type and length against one
 * NB unit. It trips at about a third of a load's balanced current density,
 * inside the step that CP takes when the comparator flips, at every corner.
-XMAP   FA   FO   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=6 L=1    ad=2.03 as=2.03 pd=14.58 ps=14.58  $ 5 uA over 7 um, a third of a load's density
-XMAN1  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 3 NB units, 15 uA
+XMAP   FA   FO   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=9.4 L=1  ad=2.73 as=2.73 pd=19.38 ps=19.38  $ 20 uA over 9.4 um, near half a load's density
+XMAN1  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 NB units, 20 uA
 XMAN2  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAN3  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAN4  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBP   FB   FA   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt: VR is only 1 V at ss_cold
 XMBN   FB   FA   VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -43,22 +43,22 @@ XMTL16 TAIL NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0
 * -----------------------------------------------------------------------------
 * RL is one resistor unit and RS seven in series, so RS/RL = 7 holds over
 * process and temperature and the threshold maps 1:1.
-XRLP   VDDA DP   VSS  sky130_fd_pr__res_high_po_0p69 L=5.25  $ RL, about 3 kOhm
-XRLN   VDDA DN   VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSP1  DP   SP1  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25  $ RS = 7 RL, reference side
-XRSP2  SP1  SP2  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSP3  SP2  SP3  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSP4  SP3  SP4  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSP5  SP4  SP5  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSP6  SP5  SP6  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSP7  SP6  GP   VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSN1  DN   SN1  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25  $ RS = 7 RL, input side
-XRSN2  SN1  SN2  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSN3  SN2  SN3  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSN4  SN3  SN4  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSN5  SN4  SN5  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSN6  SN5  SN6  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRSN7  SN6  GN   VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRLP   VDDA DP   VSS  sky130_fd_pr__res_high_po_0p69 L=6.45  $ RL, about 3.5 kOhm: gain near 2.4
+XRLN   VDDA DN   VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSP1  DP   SP1  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45  $ RS = 7 RL, reference side
+XRSP2  SP1  SP2  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSP3  SP2  SP3  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSP4  SP3  SP4  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSP5  SP4  SP5  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSP6  SP5  SP6  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSP7  SP6  GP   VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSN1  DN   SN1  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45  $ RS = 7 RL, input side
+XRSN2  SN1  SN2  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSN3  SN2  SN3  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSN4  SN3  SN4  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSN5  SN4  SN5  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSN6  SN5  SN6  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRSN7  SN6  GN   VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
 * CS bypasses RS for the signal and is the only low-pass on the shift
 * currents. Nothing else may hang on GP or GN, because a path to a supply
 * there would divide the fast gain.
@@ -123,12 +123,16 @@ XMPN   GN   PB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=4   L=1    ad=1.16 as=1
 * -----------------------------------------------------------------------------
 * Each follower sits in its own p-well over deep n-well with the body on its
 * source, so its shift carries no body effect at ss_cold.
-XMFP   VDDA GP   OP   OP   sky130_fd_pr__nfet_01v8_lvt W=16  L=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion at 10 uA, short for a small shift
+XMFP   VDDA GP   OP   OP   sky130_fd_pr__nfet_01v8_lvt W=16  L=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 20 uA; it drives the comparator pair, so its current sets a ns of delay, short for a small shift
 XMFN   VDDA GN   ON   ON   sky130_fd_pr__nfet_01v8_lvt W=16  L=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSP1  OP   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 NB units, 10 uA
+XMSP1  OP   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 NB units, 20 uA
 XMSP2  OP   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP3  OP   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP4  OP   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSN1  ON   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSN2  ON   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN3  ON   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN4  ON   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * -----------------------------------------------------------------------------
 * Wire loads

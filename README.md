@@ -1,0 +1,73 @@
+# ninth-strobe
+
+ninth-strobe is the timing discriminator of one channel of a photon-counting
+readout chip for silicon strip detectors, designed at transistor level on
+SKY130 (sky130A) for a 1.8 V supply. A CR-RC shaper with 30 ns peaking drives
+its input on a 1.0 V baseline. The channel fires one CMOS pulse on HIT for
+every crossing of a threshold set 5 to 50 mV above the baseline, holds that
+threshold after a 6-bit per-channel trim, sleeps between beam spills and wakes
+within 1 us.
+
+The threshold is not applied at the input. The threshold transconductor pulls
+a current through the shift resistor in front of one source follower of the
+preamplifier, and the trim transconductor does the same in front of the
+other, so the threshold is a level shift inside the preamplifier that tracks
+the input pair over process, supply and temperature.
+
+## Block diagram
+
+```
+ IN --+             VTHR  VBL            VDAC  VMID
+      [mux]--INP--[preamp: pair, shift network, followers]--OP/ON--[comparator]--CP--[output]--HIT
+ TP --+   ^                  ^ NB PB                                      ^ NB READY     VDDD
+        TEST          [bias: EN, wake timer] --> NB PB PR READY ENB
+                      [DAC: TRIM[5:0], PR, ENB] --> VDAC VMID
+```
+
+Each block is one hand-written SPICE subcircuit in `spice/`. The drawn core
+(`strobe_core`) holds the preamplifier, comparator and output stage; the top
+level is `strobe_channel`.
+
+## Results
+
+The table below gives the figures of the last recorded runs, all on the
+schematic (no block is drawn yet), from `signoff sim signoff/strobe.toml
+BENCH --corner CORNER`. The corner names are those of
+`signoff/strobe.limits.toml`.
+
+RESULTS_TABLE
+
+Rows not yet met, and parts not yet built, are listed with their figures in
+`signoff/pending`, which CI prints.
+
+## Required tools
+
+| Tool | Use |
+|------|-----|
+| `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
+| ngspice 45 | every bench |
+| SKY130 kit under `$PDK_ROOT` | device models and the standard cell that loads HIT |
+| Python 3 with pytest | command benches, measurement code and its tests |
+| GNU make | the two commands below |
+
+## Commands
+
+The main job runs the whole channel at typical and prints its figures:
+
+    make channel
+
+The test job builds the generated bench inputs, runs the tests, then
+`signoff run` on each configuration in `signoff/`, and prints the pending
+list; CI runs it through `.ci/run`:
+
+    make test
+
+## Files
+
+| Folder | Content |
+|--------|---------|
+| `spice/` | one block a file |
+| `benches/` | ngspice decks, command benches and their measurement code |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, own cases and planted faults |
+| `doc/` | design review and design failure records |
