@@ -27,15 +27,15 @@ XMCD   CB    CB  VSS   VSS sky130_fd_pr__nfet_01v8     W=8  L=0.5 ad=2.32 as=2.3
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-* The cross-coupled devices are 1.28 times the diodes on average, which sets
-* the hysteresis. XMXP is 1.29 times XMXN, which lowers the window by about
+* The cross-coupled devices are 1.26 times the diodes on average, which sets
+* the hysteresis. XMXP is 1.28 times XMXN, which lowers the window by about
 * half the hysteresis so that the rising trip sits near the preamp's balance
 * point.
 * L = 1 keeps the loads' output conductance from eating the feedback.
 XMLP   CP   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode, small node for speed
 XMLN   CN   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode, small node for speed
-XMXP   CP   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=5.76 L=1 ad=1.67 as=1.67 pd=12.1 ps=12.1 $ cross-coupled
-XMXN   CN   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4.48 L=1 ad=1.3 as=1.3 pd=9.54 ps=9.54 $ cross-coupled
+XMXP   CP   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=5.64 L=1 ad=1.64 as=1.64 pd=11.86 ps=11.86 $ cross-coupled
+XMXN   CN   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4.4 L=1 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ cross-coupled
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -26,7 +26,41 @@ the input pair over process, supply and temperature.
 
 Each block is one hand-written SPICE subcircuit in `spice/`. The drawn core
 (`strobe_core`) holds the preamplifier, comparator and output stage; the top
-level is `strobe_channel`.
+level is `strobe_channel`. The blocks are listed in the table below.
+
+| Cell | Content |
+|------|---------|
+| `strobe_mux` | two transmission gates, IN or TP to INP under TEST, with slow make-before-break select lines |
+| `strobe_bias` | constant-gm core with start-up and power-down, a temperature-flat reference for the trim string (PR), RC-filtered NB, PB and PR lines, and the wake timer that raises READY |
+| `strobe_dac` | 64 res_high_po segments centred on VBL, a binary tap tree, equal RC filters on VDAC and VMID |
+| `strobe_preamp` | nfet_01v8_lvt pair on res_high_po loads, shift resistors RS bypassed by CS, threshold transconductor GT, degenerated trim transconductor GD, lvt followers |
+| `strobe_comparator` | nfet_01v8_lvt pair on cross-coupled pfet_01v8_lvt loads |
+| `strobe_output` | nfet follower and its replica, a stage on the replica's supply, a restorer and READY gate on VDDA, and the HIT driver on VDDD |
+| `strobe_counter` | not built yet: a 7-bit saturating hit counter on sky130_fd_sc_hd, cleared while TEST is low |
+
+## Bias lines
+
+The blocks share three gate lines from `strobe_bias`. One unit of each line
+is defined in the table below; every current in the channel is a repeated
+copy of a unit.
+
+| Line | Unit device | Unit current at tt | Follows |
+|------|-------------|--------------------|---------|
+| NB | nfet_01v8 W=2 L=1, source on VSS | 5 uA | constant-gm core |
+| PB | pfet_01v8 W=4 L=1, source on VDDA | 5 uA | constant-gm core |
+| PR | pfet_01v8 W=4 L=1, source on VDDA | 5 uA | flat over temperature once multiplied by a res_high_po resistance |
+
+## Test mode
+
+With TEST high the mux takes the tester pin TP, and the counter (not built
+yet) will count HIT pulses once READY is high. A tester finds a channel's trim
+code at the 20 mV setting by scanning from code 63 downward and stopping at
+the first code whose count reaches half the pulses sent. An upward scan is not
+safe: at low codes the release point can fall under the baseline, HIT then
+stays high after the first pulse, and the count reads low, which looks like a
+threshold above the pulses. The channel benches will drive the synthesised
+counter netlist from the transistor-level HIT, TEST and READY once the counter
+exists.
 
 ## Results
 
