@@ -3,7 +3,9 @@ Design failure record
 =====================
 
 Each entry gives what failed, its cause and the fix. Figures come from
-``signoff sim`` runs of the schematic at the corner named.
+``signoff sim`` runs of the schematic at the corner named. Those marked as the
+core alone come from design benches of the core with its bias cell, which
+are not kept in the project; the rest come from the benches in benches/.
 
 1. Systematic trip offset from unequal standing currents
 ========================================================
@@ -53,52 +55,72 @@ pfet_01v8_lvt second stage on VR (1 V at ss_cold), the preamp followers at
 20 uA and the first output stage at 20 uA then took the core to 7.2 ns at tt
 and 8.5 ns at ss_cold at the 20 mV setting.
 
-6. Raising the preamp gain starved the comparator at ss_cold
-============================================================
+6. Comparator starved at ss_cold
+================================
 
-RL of 4.2 kOhm put OP and ON at 0.58 V at ss_cold, where the lvt pair needs
-0.54 V of Vgs, and the comparator tail fell to 0.04 V; the trip moved from
-20 mV to 4 to 13 mV at ss_hot and ss_cold. Matched PB units now return 5 uA
-of GT's and GD's standing current at GP and GN, which lifts the comparator's
-common mode, and RL stays at 3 kOhm. Returning 8 uA with a larger RL failed
-the same way, because the return pfets then left saturation and shunted the
-shift current.
+The comparator tail sat at 0.04 to 0.06 V at ss_cold, where OP and ON are
+about 0.62 V and the lvt pair needs 0.55 V of Vgs, so the tail ran in triode.
+Matched PB units now return 5 uA of GT's and GD's standing current at GP and
+GN, which lifts the comparator's common mode, and the tail has a bias of its
+own (next entry). A first try at a larger RL was judged on a design bench that
+tied the core's PB port to NB, so its figures were void and were not used.
 
-7. Vectors lost between analyses in benches
+7. Small pulses at the 5 mV setting missed
+==========================================
+
+The channel bench lost every 1.25 times pulse at the 5 mV setting at tt,
+ss_cold and ss_hot. The comparator sat at its trip for the 30 ns that such a
+pulse spends above the threshold, because its tail had only 0.06 V at ss_cold
+and ran in triode. The tail now mirrors its own diode of W/L 16 fed from PB,
+which holds 60 uA with 0.15 V, RL went to 3.6 kOhm for a gain of 2.4, and the
+window was moved so that the rising trip sits near the balance point. Every
+pulse of the channel benches then fired at all four corners.
+
+8. Release point under the baseline in mismatch samples
+=======================================================
+
+With the trim bench's two pulses after waking at the 5 mV setting, three of
+30 samples kept HIT high after the first pulse: their hysteresis, up to
+5.0 mV under load mismatch, exceeded their trimmed trip of about 4.6 mV. The
+cross-coupled ratio was cut from 1.28 to 1.26 on average, which left one
+sample of 30. The rest needs less mismatch in the comparator loads without
+slowing CP and CN; see signoff/pending.
+
+9. Vectors lost between analyses in benches
 ===========================================
 
 ngspice drops a vector with the plot that made it, so a measure taken in one
 transient was gone in the next and the delay bench read nothing. Benches now
 carry such values as control variables (``set``).
 
-8. Bias line settling counted from the start of the supply ramp
-===============================================================
+10. Bias line settling counted from the start of the supply ramp
+================================================================
 
 The bias cell's start-up figure was 1.13 to 1.26 us because the unit currents
 follow VDDA during its own 1 us ramp. The figure now counts from the end of
 the ramp, when the supply has arrived; the cell then settles in 0.13 to
 0.26 us.
 
-9. Bias temperature loop without headroom
-=========================================
+11. Bias temperature loop without headroom
+==========================================
 
 A Vsg-over-R loop made of pfet_01v8 needs about 2 V at 5 uA and could not run
 at 1.62 V. It now uses pfet_01v8_lvt in its own well.
 
-10. Trim string segments 28 % low
+12. Trim string segments 28 % low
 =================================
 
 Segments were sized for two heads, but the kit's res_high_po model has one
 (about 221 Ohm at 1.41 um). The step was 5.7 mV instead of 8 mV. Each segment
 is now L=2.26.
 
-11. Trim inverter leakage at ff_hot
+13. Trim inverter leakage at ff_hot
 ===================================
 
 Minimum-length pfets in the trim bit buffers leaked 0.22 uA at ff, 85 C. They
 now use L=0.25.
 
-12. Mux select glitch
+14. Mux select glitch
 =====================
 
 The first mux (switches of W=60, sharp select edges) threw 50 to 115 mV onto
