@@ -36,11 +36,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@[ -n "$(CONFIGS)" ] || { echo "no sign-off configuration in signoff/"; exit 1; }
 	@mkdir -p build
-	@set -e; for config in $(CONFIGS); do \
+	@for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+	  $(SIGNOFF) run $$config > $$log 2>&1; status=$$?; \
+	  cat $$log; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	done
 
 pending:

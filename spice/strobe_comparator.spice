@@ -18,8 +18,8 @@ XMCT5  CTAIL CB  VSS   VSS sky130_fd_pr__nfet_01v8     W=8  L=0.5 ad=2.32 as=2.3
 XMCT6  CTAIL CB  VSS   VSS sky130_fd_pr__nfet_01v8     W=8  L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * The tail has its own diode at a high W/L, fed from PB, so that it holds its
-* current with under 0.1 V across it at ss_cold, where OP and ON sit only
-* 0.62 V above VSS.
+* current with about 0.15 V across it at ss_cold, where OP and ON sit near
+* 0.75 V. Copies of the NB unit ran in triode there.
 XMCB1  CB    PB  VDDA  VDDA sky130_fd_pr__pfet_01v8     W=4  L=1   ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 2 PB units, 10 uA
 XMCB2  CB    PB  VDDA  VDDA sky130_fd_pr__pfet_01v8     W=4  L=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCD   CB    CB  VSS   VSS sky130_fd_pr__nfet_01v8     W=8  L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ W/L of 16 for a low Vdsat

@@ -22,10 +22,10 @@ XCR    VR   VSS  sky130_fd_pr__cap_mim_m3_1 W=8 L=8                             
 * -----------------------------------------------------------------------------
 * Stages on VR
 * -----------------------------------------------------------------------------
-* The first stage is a comparator load's device type and length against one
-* NB unit. It trips at about a third of a load's balanced current density,
-* inside the step that CP takes when the comparator flips, at every corner.
-XMAP   FA   FO   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=9.4 L=1  ad=2.73 as=2.73 pd=19.38 ps=19.38  $ 20 uA over 9.4 um, near half a load's density
+* The first stage is a comparator load's device type and length against four
+* NB units. It trips near half a load's current density at balance, inside
+* the step that CP takes when the comparator flips, at every corner.
+XMAP   FA   FO   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=9.4 L=1  ad=2.73 as=2.73 pd=19.38 ps=19.38  $ 20 uA over 9.4 um
 XMAN1  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 NB units, 20 uA
 XMAN2  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAN3  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58

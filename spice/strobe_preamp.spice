@@ -6,14 +6,14 @@
 
 * Every current sink is a copy of the bias cell's NB unit (nfet_01v8 W=2 L=1),
 * repeated rather than widened, so that ratios hold without width effects.
-* GT, GD and each input device are built from one lvt unit (W=8 L=0.5) for
+* GT, GD and each input device are built from one lvt unit (W=16 L=0.5) for
 * the same reason: the 1:1 threshold rests on the GT to pair ratio.
 
 * -----------------------------------------------------------------------------
 * Input pair and tail
 * -----------------------------------------------------------------------------
 * DP is the drain of the reference (VBL) side, so OP rises with INP.
-XMIN1  DN   INP  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four lvt units a side, 40 uA near weak inversion, 16 um2 for offset
+XMIN1  DN   INP  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four lvt units a side, 40 uA near weak inversion, 32 um2 for offset
 XMIN2  DN   INP  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMIN3  DN   INP  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMIN4  DN   INP  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -62,7 +62,7 @@ XRSN7  SN6  GN   VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
 * CS bypasses RS for the signal and is the only low-pass on the shift
 * currents. Nothing else may hang on GP or GN, because a path to a supply
 * there would divide the fast gain.
-XCSP   DP   GP   sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ about 1.9 pF, corner near 2.5 MHz with RS
+XCSP   DP   GP   sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ about 1.9 pF, corner near 3 MHz with RS
 XCSN   DN   GN   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * -----------------------------------------------------------------------------
@@ -87,7 +87,7 @@ XRTD   VDDA GTD  VSS  sky130_fd_pr__res_high_po_0p69 L=75.3  $ about 36 kOhm
 * 10 uA on GN matches GT's on GP.
 XMDM   GN   VMID GDA  VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same unit as GT
 XMDD   GDD  VDAC GDB  VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRDG1  GDA  GR1  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25  $ 16 RL in all, gD about gT/8
+XRDG1  GDA  GR1  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25  $ 16 units of about 3 kOhm, gD about gT/8
 XRDG2  GR1  GR2  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
 XRDG3  GR2  GR3  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
 XRDG4  GR3  GR4  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
