@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel stimulus stimulus-check test pytest signoff pending clean
+.PHONY: all channel stimulus stimulus-check setup test pytest signoff pending clean
 
 all: channel
 
@@ -30,7 +30,11 @@ stimulus-check: stimulus
 # -----------------------------------------------------------------------------
 # Test run: build, own tests, then every sign-off configuration
 # -----------------------------------------------------------------------------
-test: stimulus-check pytest signoff pending
+test: setup stimulus-check pytest signoff pending
+
+# pytest is the one package the tests need beyond the machine's tools.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
