@@ -44,6 +44,11 @@ def trim_bits(code, vdd):
     return "\n".join(f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5, -1, -1))
 
 
+def balance_lines(name, input_mv):
+    """Puts IN at input_mv above the baseline, runs an .op, and prints OP - ON as d_NAME."""
+    return [f"alter vin dc = {1.0 + input_mv / 1000:.7f}", "op", f"let d_{name} = v(xch.xcore.op) - v(xch.xcore.on)", f"print d_{name}"]
+
+
 def simulate(name, body, folder):
     """Runs one deck in folder and returns its printed values; any ngspice error raises."""
     deck = folder / f"{name}.sp"

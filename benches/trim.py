@@ -57,15 +57,14 @@ def volts_to_mv(trip):
 # Decks
 # -----------------------------------------------------------------------------
 
-def sources(setting, code, span, pulses=False):
-    """Fixture sources: a ramp of 20 mV/us from span below the setting, or, with
-    pulses, a wake at 0.5 us with IN at the baseline and two pulses of twice
-    the setting at 2.5 and 3.5 us."""
-    mode = 1 if pulses else 0
+def sources(setting, code, span):
+    """Fixture sources: a ramp of 20 mV/us from span below the setting. With
+    mode set to 1 by alterparam they give instead a wake at 0.5 us with IN at
+    the baseline and two pulses of twice the setting at 2.5 and 3.5 us."""
     return f""".param threshold_mv={setting:g}
 .param code={code}
 .param span_mv={span:g}
-.param mode={mode}
+.param mode=0
 VTHRS  VTHRS 0 {{1.0 + threshold_mv*1m}}
 VEN    ENS   0 PWL(0 {{vdd*(1-mode)}} 0.5u {{vdd*(1-mode)}} 0.501u {{vdd}})
 VTEST  TESTS 0 0
@@ -99,7 +98,7 @@ def balance_deck(codes, trip_mid_mv, vdd):
     for code in codes:
         lines.append(channel_deck.trim_bits(code, vdd))
         for name, point in balance_points(code, trip_mid_mv + (code - MID_CODE) * NOMINAL_STEP_MV):
-            lines += [f"alter vin dc = {1.0 + point / 1000:.7f}", "op", f"let d_{name} = v(xch.xcore.op) - v(xch.xcore.on)", f"print d_{name}"]
+            lines += channel_deck.balance_lines(name, point)
     return sources(SEARCH_SETTING, MID_CODE, 40) + "\n".join(lines + [".endc"])
 
 

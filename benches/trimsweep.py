@@ -33,8 +33,7 @@ def deck(vdd):
     for code in range(CODES):
         lines.append(channel_deck.trim_bits(code, vdd))
         for side, offset in (("a", -SPAN_MV), ("b", SPAN_MV)):
-            lines += [f"alter vin dc = {1.0 + (expected_mv(code) + offset) / 1000:.7f}", "op",
-                      f"let d_{side}_{code} = v(xch.xcore.op) - v(xch.xcore.on)", f"print d_{side}_{code}"]
+            lines += channel_deck.balance_lines(f"{side}_{code}", expected_mv(code) + offset)
     lines.append(".endc")
     return "\n".join(lines)
 

@@ -153,3 +153,9 @@ def test_sweep_missing_value_refused():
 def test_sweep_wrong_length_refused():
     with pytest.raises(ValueError):
         trimsweep.figures([1.0, 2.0])
+
+
+def test_balance_lines_place_input_and_print():
+    assert channel_deck.balance_lines("a_7", 21.5) == [
+        "alter vin dc = 1.0215000", "op", "let d_a_7 = v(xch.xcore.op) - v(xch.xcore.on)", "print d_a_7"]
+    assert channel_deck.balance_lines("b_7", -3.0)[0] == "alter vin dc = 0.9970000"
