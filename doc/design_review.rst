@@ -2,10 +2,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had
-only the specification and the plan, and reviewed a second time by reading.
-The findings that held are listed in the table below, each with its fix and
-the row or bench that covers it. Rows named here are in
+Before any circuit was designed, concrete failing cases were worked through
+the plan from the specification alone: headroom, range, start-up and mode
+changes at the worst corner, and the budgets. A second pass by reading added
+the cases S1 to S5. The findings that held are listed in the table below,
+each with its fix and the row or bench that covers it. Rows named here are in
 signoff/strobe.limits.toml or, where marked as own rows, in
 signoff/strobe.toml.
 
