@@ -10,6 +10,10 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CODES = 64
+MID_CODE = 32
+NOMINAL_STEP_MV = 1.17
+SPAN_MV = 1.5
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # A failed measure is handled by the caller, which sees its value missing.
 FAILURES = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: measure)|simulation\(s\) aborted|Timestep too small|Transient op", re.M)
@@ -47,6 +51,69 @@ def trim_bits(code, vdd):
 def balance_lines(name, input_mv):
     """Puts IN at input_mv above the baseline, runs an .op, and prints OP - ON as d_NAME."""
     return [f"alter vin dc = {1.0 + input_mv / 1000:.7f}", "op", f"let d_{name} = v(xch.xcore.op) - v(xch.xcore.on)", f"print d_{name}"]
+
+
+# -----------------------------------------------------------------------------
+# Balance points
+# -----------------------------------------------------------------------------
+# A code's balance point is the input at which OP equals ON. It is
+# interpolated between two .op points placed SPAN_MV either side of where the
+# nominal step puts it, counted from centre_mv at the mid code.
+
+def expected_mv(code, centre_mv):
+    return centre_mv + (code - MID_CODE) * NOMINAL_STEP_MV
+
+
+def balance_points(code, centre_mv):
+    point = expected_mv(code, centre_mv)
+    return [(f"{side}_{code}", point + offset) for side, offset in (("a", -SPAN_MV), ("b", SPAN_MV))]
+
+
+def balance_control(codes, centre_mv, vdd):
+    """Control lines that print OP - ON at both points of every code."""
+    lines = []
+    for code in codes:
+        lines.append(trim_bits(code, vdd))
+        for name, point in balance_points(code, centre_mv):
+            lines += balance_lines(name, point)
+    return lines
+
+
+def balance(values, codes, centre_mv):
+    """{code: balance point in mV} for every code whose two values were printed."""
+    found = {}
+    for code in codes:
+        (name_a, point_a), (name_b, point_b) = balance_points(code, centre_mv)
+        if f"d_{name_a}" in values and f"d_{name_b}" in values:
+            found[code] = crossing((point_a, values[f"d_{name_a}"]), (point_b, values[f"d_{name_b}"]))
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Fixture sources
+# -----------------------------------------------------------------------------
+
+SAVE = "save v(in) v(hit) v(halfd) v(halfa) v(sin) v(stp) v(vthrs) v(vbls) v(tests) v(xch.ready) v(xch.xcore.cp) v(xch.xcore.cn) v(xch.xcore.op) v(xch.xcore.on)"
+
+
+def sources(setting, code, span):
+    """Fixture sources: a ramp of 20 mV/us from span below the setting; an .op
+    sees IN at the baseline. With mode set to 1 by alterparam they give instead
+    a wake at 0.5 us with IN at the baseline and two pulses of twice the
+    setting at 2.5 and 3.5 us."""
+    return f""".param threshold_mv={setting:g}
+.param code={code}
+.param span_mv={span:g}
+.param mode=0
+VTHRS  VTHRS 0 {{1.0 + threshold_mv*1m}}
+VEN    ENS   0 PWL(0 {{vdd*(1-mode)}} 0.5u {{vdd*(1-mode)}} 0.501u {{vdd}})
+VTEST  TESTS 0 0
+VTP    STP   0 1.0
+VIN    SRAMP 0 dc 1.0 PWL(0 {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}} 0.2u {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}}
++                 {{0.2u + span_mv/10*1u}} {{1.0 + (1-mode)*(threshold_mv+span_mv)*1m}})
+.func crrc(t) {{t > 0 ? (t/3e-08)*exp(1 - t/3e-08) : 0}}
+BPUL   SIN   0 V = V(SRAMP) + {{mode}}*(2*threshold_mv*1m*crrc(time-2.5u) + 2*threshold_mv*1m*crrc(time-3.5u))
+"""
 
 
 def simulate(name, body, folder):

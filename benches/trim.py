@@ -12,14 +12,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_deck  # noqa: E402
 import hits  # noqa: E402
+from channel_deck import CODES, MID_CODE, NOMINAL_STEP_MV, PRECHECK, SAVE, balance, sources  # noqa: E402
 
 SEARCH_SETTING = 20.0
 SETTINGS = (5.0, 20.0, 50.0)
-CODES = 64
-MID_CODE = 32
-NOMINAL_STEP_MV = 1.17
 WINDOW = 3
-SPAN_MV = 1.5
 # A trip that is not found inside its ramp puts the error past any limit.
 OUT_OF_RANGE_MV = 1000.0
 
@@ -57,64 +54,25 @@ def volts_to_mv(trip):
 # Decks
 # -----------------------------------------------------------------------------
 
-def sources(setting, code, span):
-    """Fixture sources: a ramp of 20 mV/us from span below the setting. With
-    mode set to 1 by alterparam they give instead a wake at 0.5 us with IN at
-    the baseline and two pulses of twice the setting at 2.5 and 3.5 us."""
-    return f""".param threshold_mv={setting:g}
-.param code={code}
-.param span_mv={span:g}
-.param mode=0
-VTHRS  VTHRS 0 {{1.0 + threshold_mv*1m}}
-VEN    ENS   0 PWL(0 {{vdd*(1-mode)}} 0.5u {{vdd*(1-mode)}} 0.501u {{vdd}})
-VTEST  TESTS 0 0
-VTP    STP   0 1.0
-VIN    SRAMP 0 dc 1.0 PWL(0 {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}} 0.2u {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}}
-+                 {{0.2u + span_mv/10*1u}} {{1.0 + (1-mode)*(threshold_mv+span_mv)*1m}})
-.func crrc(t) {{t > 0 ? (t/3e-08)*exp(1 - t/3e-08) : 0}}
-BPUL   SIN   0 V = V(SRAMP) + {{mode}}*(2*threshold_mv*1m*crrc(time-2.5u) + 2*threshold_mv*1m*crrc(time-3.5u))
-"""
-
-
-SAVE = "save v(in) v(hit) v(halfd) v(halfa) v(sin) v(stp) v(vthrs) v(vbls) v(tests) v(xch.ready) v(xch.xcore.cp) v(xch.xcore.cn) v(xch.xcore.op) v(xch.xcore.on)"
-
-
 def ramp_lines(name, span):
     return [f"tran 2n {0.25 + span / 10:g}u", f"meas tran {name} find v(in) when v(hit)=v(halfd) rise=1 from=0.21u"]
 
 
 def untrimmed_deck():
     """Rising trip at the mid code, over 40 mV either side of the setting."""
-    return sources(SEARCH_SETTING, MID_CODE, 40) + "\n".join([".control", SAVE, channel_deck.PRECHECK, *ramp_lines("trip_mid", 40), ".endc"])
-
-
-def balance_points(code, centre_mv):
-    return [(f"{side}_{code}", centre_mv + offset) for side, offset in (("a", -SPAN_MV), ("b", SPAN_MV))]
+    return sources(SEARCH_SETTING, MID_CODE, 40) + "\n".join([".control", SAVE, PRECHECK, *ramp_lines("trip_mid", 40), ".endc"])
 
 
 def balance_deck(codes, trip_mid_mv, vdd):
     """OP - ON at two inputs either side of each code's expected balance point."""
-    lines = [".control", SAVE, channel_deck.PRECHECK]
-    for code in codes:
-        lines.append(channel_deck.trim_bits(code, vdd))
-        for name, point in balance_points(code, trip_mid_mv + (code - MID_CODE) * NOMINAL_STEP_MV):
-            lines += channel_deck.balance_lines(name, point)
-    return sources(SEARCH_SETTING, MID_CODE, 40) + "\n".join(lines + [".endc"])
-
-
-def balance(values, codes, trip_mid_mv):
-    found = {}
-    for code in codes:
-        (name_a, point_a), (name_b, point_b) = balance_points(code, trip_mid_mv + (code - MID_CODE) * NOMINAL_STEP_MV)
-        if f"d_{name_a}" in values and f"d_{name_b}" in values:
-            found[code] = channel_deck.crossing((point_a, values[f"d_{name_a}"]), (point_b, values[f"d_{name_b}"]))
-    return found
+    lines = [".control", SAVE, PRECHECK, *channel_deck.balance_control(codes, trip_mid_mv, vdd), ".endc"]
+    return sources(SEARCH_SETTING, MID_CODE, 40) + "\n".join(lines)
 
 
 def verify_deck(code):
     """Rising trip at each setting with the code held, then a wake at 5 mV
     with the input at the baseline, followed by two pulses that must fire."""
-    control = [".control", SAVE, channel_deck.PRECHECK]
+    control = [".control", SAVE, PRECHECK]
     for setting in SETTINGS:
         control += [f"alterparam threshold_mv = {setting:g}", "reset", *ramp_lines(f"trip_{int(setting)}", 20)]
     control += ["alterparam threshold_mv = 5", "alterparam mode = 1", "reset",

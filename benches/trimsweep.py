@@ -2,9 +2,8 @@
 # =============================================================================
 # trimsweep.py    threshold against trim code
 # =============================================================================
-"""Command bench. Each code's threshold is the input at which OP equals ON,
-interpolated between two .op points placed where the nominal mapping expects
-it. The rising trip adds the comparator's own half window, which is the same
+"""Command bench. Each code's threshold is its balance point, the input at
+which OP equals ON (channel_deck.balance). The rising trip adds the comparator's own half window, which is the same
 at every code, so the steps between codes are the threshold's."""
 
 import os
@@ -13,42 +12,22 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_deck  # noqa: E402
+from channel_deck import CODES, MID_CODE  # noqa: E402
 
 SETTING_MV = 20.0
-CODES = 64
-MID_CODE = 32
-NOMINAL_STEP_MV = 1.17
-SPAN_MV = 1.5
-
-
-def expected_mv(code):
-    return SETTING_MV + (code - MID_CODE) * NOMINAL_STEP_MV
 
 
 def deck(vdd):
-    lines = [f".param threshold_mv={SETTING_MV:g}", ".param code=32",
-             "VTHRS  VTHRS 0 {1.0 + threshold_mv*1m}", "VEN    ENS   0 {vdd}", "VTEST  TESTS 0 0", "VTP    STP   0 1.0",
-             "VIN    SIN   0 1.0", ".control", "save v(hit) v(halfd) v(xch.xcore.cp) v(xch.xcore.cn) v(xch.xcore.op) v(xch.xcore.on)",
-             channel_deck.PRECHECK]
-    for code in range(CODES):
-        lines.append(channel_deck.trim_bits(code, vdd))
-        for side, offset in (("a", -SPAN_MV), ("b", SPAN_MV)):
-            lines += channel_deck.balance_lines(f"{side}_{code}", expected_mv(code) + offset)
-    lines.append(".endc")
-    return "\n".join(lines)
+    lines = [".control", channel_deck.SAVE, channel_deck.PRECHECK, *channel_deck.balance_control(range(CODES), SETTING_MV, vdd), ".endc"]
+    return channel_deck.sources(SETTING_MV, MID_CODE, 40) + "\n".join(lines)
 
 
 def thresholds(values):
     """Threshold of every code in mV above the baseline, from the printed OP - ON values."""
-    found = []
-    for code in range(CODES):
-        try:
-            low = (expected_mv(code) - SPAN_MV, values[f"d_a_{code}"])
-            high = (expected_mv(code) + SPAN_MV, values[f"d_b_{code}"])
-        except KeyError as missing:
-            raise ValueError(f"no OP - ON value {missing} for code {code}") from None
-        found.append(channel_deck.crossing(low, high))
-    return found
+    found = channel_deck.balance(values, range(CODES), SETTING_MV)
+    if missing := [code for code in range(CODES) if code not in found]:
+        raise ValueError(f"no OP - ON values for codes {missing}")
+    return [found[code] for code in range(CODES)]
 
 
 def figures(points):

@@ -68,7 +68,7 @@ def test_balance_interpolates_each_code():
     codes, trip_mid = [31, 32], 20.0
     values = {}
     for code in codes:
-        for name, point in trim.balance_points(code, trip_mid + (code - 32) * trim.NOMINAL_STEP_MV):
+        for name, point in channel_deck.balance_points(code, trip_mid):
             values[f"d_{name}"] = 2e-3 * (point - (trip_mid + (code - 32) * trim.NOMINAL_STEP_MV + 0.4))
     found = trim.balance(values, codes, trip_mid)
     assert found[32] == pytest.approx(20.4)
@@ -116,9 +116,8 @@ def test_read_values_prints_and_measures():
 def sweep_values(threshold_of):
     values = {}
     for code in range(trimsweep.CODES):
-        for side, offset in (("a", -trimsweep.SPAN_MV), ("b", trimsweep.SPAN_MV)):
-            point = trimsweep.expected_mv(code) + offset
-            values[f"d_{side}_{code}"] = 2e-3 * (point - threshold_of(code))
+        for name, point in channel_deck.balance_points(code, trimsweep.SETTING_MV):
+            values[f"d_{name}"] = 2e-3 * (point - threshold_of(code))
     return values
 
 
