@@ -18,8 +18,9 @@ RTHR   VTHRS VTHR  1k                      $ threshold setting through its filte
 * -----------------------------------------------------------------------------
 * Shaper and tester through their output impedance
 * -----------------------------------------------------------------------------
-RIN    SIN   IN    1k
-RTP    STP   TP    1k
+* Both are noiseless in .noise, so that the input noise is the channel's own.
+RIN    SIN   IN    1k noisy=0
+RTP    STP   TP    1k noisy=0
 
 * -----------------------------------------------------------------------------
 * Trim code and test select, VDDA logic through 100 ohm

@@ -9,10 +9,7 @@ VTHRS  VTHRS 0     {1.0 + threshold_mv*1m}
 VEN    ENS   0     {vdd}
 VTEST  TESTS 0     0
 VTP    STP   0     1.0
-* The shaper's 1 kOhm is made noiseless here, so only the channel is counted.
 VIN    SIN   0     dc 1.0 ac 1
-RINQ   SIN   INQ   1k noisy=0
-VINQ   INQ   IN    0
 BTEMP  TEMPC 0     V = temper                  $ the corner's temperature, for kT
 
 .control

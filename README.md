@@ -77,7 +77,7 @@ samples at tt.
 | hysteresis_mismatch | 2 to 10 mV | 2.35 mV | tt, 5 mV, sample 4 | met |
 | trim_error | at most 3 mV | 2.95 mV | tt, sample 13 | met |
 | trim_inside | codes 1 to 62 | 22 to 37 | tt, 30 samples | met |
-| noise | at most 250 uV | 193 uV | ss_hot | met |
+| noise | at most 250 uV | 192 uV | ss_hot | met |
 | wake | at most 1 us | 0.80 us | ss_hot | met |
 | power | at most 600 uW | 563 uW | tt | met |
 | sleep_current | at most 2 uA | 1.88 uA | ff_hot, 85 C | met |
@@ -88,7 +88,7 @@ samples at tt.
 | function_mismatch | 0 false hits | 2 | tt, sample 27 | missed in 1 of 30 samples |
 | startup | at most 1 us | 0.40 us | ss_cold | met |
 | offset_sigma (stretch) | none | 5.04 mV | tt, 30 samples | printed |
-| gain_flatness (own) | at most 2 % | 1.23 % | ss_cold | met |
+| gain_flatness (own) | at most 2 % | 1.22 % | ss_cold | met |
 | release_margin (own) | at least 1 mV | 1.35 mV | ss_hot, 5 mV | met |
 | mux_glitch (own) | at most 2 mV | 0.70 mV | ff_hot | met |
 | trim_step_flat (own) | at most 10 % | 0.50 % | ff_hot | met |
