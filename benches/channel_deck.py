@@ -22,8 +22,8 @@ PRECHECK = """op
 if v(hit) > v(halfd)
   echo Error: HIT is high before the stimulus
 end
-if abs(v(xch.xcore.cp) - v(xch.xcore.cn)) < 0.5
-  echo Error: CP and CN are less than 0.5 V apart before the stimulus
+if v(xch.xcore.cn) - v(xch.xcore.cp) < 0.2
+  echo Error: CN is not 0.2 V above CP before the stimulus
 end"""
 
 

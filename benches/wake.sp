@@ -40,8 +40,8 @@ foreach trim 0 32 63
   meas tran t_settle when error_mv=1 cross=last from=0.5u to=3.5u
   meas tran cp_end avg v(xch.xcore.cp) from=3.3u to=3.5u
   meas tran cn_end avg v(xch.xcore.cn) from=3.3u to=3.5u
-  if abs(cp_end - cn_end) < 0.5
-    echo Error: CP and CN are less than 0.5 V apart after waking
+  if cn_end - cp_end < 0.2
+    echo Error: CN is not 0.2 V above CP after waking
   end
   let ready_us = (t_ready - t_en)*1e6
   let settle_us = (t_settle - t_en)*1e6

@@ -1,5 +1,5 @@
 * =============================================================================
-* strobe_comparator.spice    hysteresis comparator on cross-coupled loads
+* strobe_comparator.spice    clamped comparator on cross-coupled loads
 * =============================================================================
 
 .subckt strobe_comparator OP ON NB PB CP CN VDDA VSS
@@ -27,15 +27,28 @@ XMCD   CB    CB  VSS   VSS sky130_fd_pr__nfet_01v8     W=8  L=0.5 ad=2.32 as=2.3
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-* The cross-coupled devices are 1.26 times the diodes on average, which sets
-* the hysteresis. XMXP is 1.28 times XMXN, which lowers the window by about
-* half the hysteresis so that the rising trip sits near the preamp's balance
-* point.
-* L = 1 keeps the loads' output conductance from eating the feedback.
-XMLP   CP   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode, small node for speed
-XMLN   CN   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode, small node for speed
-XMXP   CP   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=5.64 L=1 ad=1.64 as=1.64 pd=11.86 ps=11.86 $ cross-coupled
-XMXN   CN   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4.4 L=1 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ cross-coupled
+* The cross-coupled devices are only 1.15 times the diodes, enough to
+* regenerate and to hold the state until the preamp's switched hysteresis
+* current arrives. Most of the hysteresis is set there, because the load ratio
+* carries the loads' mismatch into it.
+XMLP   CP   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode, small node for speed
+XMLN   CN   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ L = 1 keeps output conductance off the feedback
+XMXP   CP   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4.6 L=1 ad=1.33 as=1.33 pd=9.78 ps=9.78  $ cross-coupled, 1.15 times the diode
+XMXN   CN   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4.6 L=1 ad=1.33 as=1.33 pd=9.78 ps=9.78
+
+* -----------------------------------------------------------------------------
+* Swing clamps
+* -----------------------------------------------------------------------------
+* Unclamped, the idle node rose to VDDA and had to fall 0.65 to 0.85 V before
+* the cross-coupled load conducted. The clamps hold it near VDDA less the Vsg of
+* XKB1, whose current density is about 1/25 of the loads' at balance, so the
+* idle side's loads sit just below conduction. Each clamp hands the held
+* device's surplus to the other node, so it costs no supply current.
+XKB1   KA   KA   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=10  L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sets the idle level, 0.5 uA per um at 5 uA
+XKB2   KG   KG   KA    VDDA sky130_fd_pr__pfet_01v8_lvt W=14  L=0.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ replica of the clamps at a tenth of their density, body as theirs
+XKBS   KG   NB   VSS   VSS  sky130_fd_pr__nfet_01v8     W=2   L=1   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ one NB unit, 5 uA
+XKP    CP   KG   CN    VDDA sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.4 ad=0.41 as=0.41 pd=3.38 ps=3.38    $ small, adds little to CP and CN
+XKN    CN   KG   CP    VDDA sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.4 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -2,7 +2,7 @@
 * strobe_output.spice    follower, level restorer and VDDD driver
 * =============================================================================
 
-.subckt strobe_output CP NB READY HIT VDDA VDDD VSS
+.subckt strobe_output CP NB READY HIT HA HB VDDA VDDD VSS
 
 * -----------------------------------------------------------------------------
 * Follower and its replica
@@ -25,7 +25,7 @@ XCR    VR   VSS  sky130_fd_pr__cap_mim_m3_1 W=8 L=8                             
 * The first stage is a comparator load's device type and length against four
 * NB units. It trips near half a load's current density at balance, inside
 * the step that CP takes when the comparator flips, at every corner.
-XMAP   FA   FO   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=9.4 L=1  ad=2.73 as=2.73 pd=19.38 ps=19.38  $ 20 uA over 9.4 um
+XMAP   FA   FO   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=20  L=1  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ trips at 1 uA per um, well inside the clamped swing of CP
 XMAN1  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 NB units, 20 uA
 XMAN2  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAN3  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -49,6 +49,8 @@ XMGP1  HB   XH    VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 p
 XMGP2  HB   READY VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN1  HB   XH    GX   VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN2  GX   READY VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHAP   HA   HB    VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XHAN   HA   HB    VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDP   HIT  HB    VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 fF and an inverter in about 0.2 ns
 XMDN   HIT  HB    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -2,7 +2,7 @@
 * strobe_preamp.spice    resistor-loaded preamplifier with threshold level shift
 * =============================================================================
 
-.subckt strobe_preamp INP VBL VTHR VDAC VMID NB PB OP ON VDDA VSS
+.subckt strobe_preamp INP VBL VTHR VDAC VMID NB PB HA HB OP ON VDDA VSS
 
 * Every current sink is a copy of the bias cell's NB unit (nfet_01v8 W=2 L=1),
 * repeated rather than widened, so that ratios hold without width effects.
@@ -117,6 +117,25 @@ XRDD   VDDA GDD  VSS  sky130_fd_pr__res_high_po_0p69 L=75.3  $ idle drain near G
 * be larger for gain. The signal currents are untouched.
 XMPP   GP   PB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=4   L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one PB unit, 5 uA
 XMPN   GN   PB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=4   L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* -----------------------------------------------------------------------------
+* Switched hysteresis current
+* -----------------------------------------------------------------------------
+* During a hit IH is drawn from DN, below RL, so ON drops at once and the
+* falling trip sits IH/gin under the rising one, which does not move. IH is
+* two stacks of four NB units, about half a unit, so it tracks the pair's
+* tail over process; a longer device does not scale down with L at these
+* lengths. Otherwise IH is dumped from VDDA, so the NB line's load is steady.
+XHI1   HS   NB   HS1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NB units in series, a quarter each
+XHI2   HS1  NB   HS2  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI3   HS2  NB   HS3  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI4   HS3  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI5   HS   NB   HS5  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second stack
+XHI6   HS5  NB   HS6  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI7   HS6  NB   HS7  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI8   HS7  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHSN   DN   HA   HS   VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, little charge onto DN
+XHSD   VDDA HB   HS   VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
 * Followers
