@@ -97,7 +97,8 @@ SAVE = "save v(in) v(hit) v(halfd) v(halfa) v(sin) v(stp) v(vthrs) v(vbls) v(tes
 
 
 def sources(setting, code, span):
-    """Fixture sources: a ramp of 20 mV/us from span below the setting; an .op
+    """Fixture sources: a ramp of 20 mV/us from span below the setting to span
+    above it and back; an .op
     sees IN at the baseline. With mode set to 1 by alterparam they give instead
     a wake at 0.5 us with IN at the baseline and two pulses of twice the
     setting at 2.5 and 3.5 us."""
@@ -110,7 +111,8 @@ VEN    ENS   0 PWL(0 {{vdd*(1-mode)}} 0.5u {{vdd*(1-mode)}} 0.501u {{vdd}})
 VTEST  TESTS 0 0
 VTP    STP   0 1.0
 VIN    SRAMP 0 dc 1.0 PWL(0 {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}} 0.2u {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}}
-+                 {{0.2u + span_mv/10*1u}} {{1.0 + (1-mode)*(threshold_mv+span_mv)*1m}})
++                 {{0.2u + span_mv/10*1u}} {{1.0 + (1-mode)*(threshold_mv+span_mv)*1m}}
++                 {{0.2u + span_mv/5*1u}} {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}})
 .func crrc(t) {{t > 0 ? (t/3e-08)*exp(1 - t/3e-08) : 0}}
 BPUL   SIN   0 V = V(SRAMP) + {{mode}}*(2*threshold_mv*1m*crrc(time-2.5u) + 2*threshold_mv*1m*crrc(time-3.5u))
 """

@@ -22,7 +22,11 @@ if v(xch.xcore.cn) - v(xch.xcore.cp) < 0.2
 end
 * Vectors die with their plot, so what later steps need is kept in variables.
 let kt4 = 4*1.380649e-23*(273.15 + v(tempc))
-let gm_sum = 1/@m.xch.xcore.xcmp.xmcp.msky130_fd_pr__nfet_01v8_lvt[gm] + 1/@m.xch.xcore.xcmp.xmcn.msky130_fd_pr__nfet_01v8_lvt[gm]
+* Each pair device carries 30 uA by design. Its gm is taken as half the
+* weak-inversion value I/(n kT/q), n = 1.5, so that the estimate errs high;
+* the extracted netlist renames devices, so @m probes are not used.
+let gm_pair = 0.5*30e-6/(1.5*1.380649e-23*(273.15 + v(tempc))/1.602177e-19)
+let gm_sum = 2/gm_pair
 set kt4 = "$&kt4"
 set inverse_gm = "$&gm_sum"
 
@@ -42,9 +46,9 @@ setplot noise2
 let preamp_uv = inoise_total*1e6
 
 * Comparator share. ngspice can't give the noise of a latch sitting in one
-* state, so it is estimated from its pair's thermal noise at the operating
-* point, 2 x 4kT x 2/gm (the kit's channel-noise factor is close to 2), flat
-* over 1 kHz to 100 MHz and divided by the preamp gain.
+* state, so it is estimated from its pair's thermal noise, 2 x 4kT x 2/gm
+* (the kit's channel-noise factor is close to 2), flat over 1 kHz to
+* 100 MHz and divided by the preamp gain.
 let density = sqrt($kt4*2*$inverse_gm)
 let comparator_uv = density*sqrt(100e6 - 1e3)/$gain*1e6
 let noise_uv = sqrt(preamp_uv^2 + comparator_uv^2)

@@ -3,7 +3,8 @@
 # trim.py    trim search and trimmed threshold error of one sample
 # =============================================================================
 """Command bench: finds the trim code for the 20 mV setting, holds it, and
-prints the error at 5, 20 and 50 mV and the false hits while waking."""
+prints the error at 5, 20 and 50 mV, the release point at 5 mV and the false
+hits while waking."""
 
 import os
 import sys
@@ -16,7 +17,9 @@ from channel_deck import CODES, MID_CODE, NOMINAL_STEP_MV, PRECHECK, SAVE, balan
 
 SEARCH_SETTING = 20.0
 SETTINGS = (5.0, 20.0, 50.0)
+RELEASE_SETTING = 5.0
 WINDOW = 3
+VERIFY_SPAN_MV = 20
 # A trip that is not found inside its ramp puts the error past any limit.
 OUT_OF_RANGE_MV = 1000.0
 
@@ -45,6 +48,12 @@ def worst_error(trips_mv):
     return max(OUT_OF_RANGE_MV if trip is None else abs(trip - setting) for setting, trip in trips_mv.items())
 
 
+def release_point(trip):
+    """The falling trip at the lowest setting in mV; a HIT that never falls
+    released under the bottom of the ramp, so it counts as far below."""
+    return -OUT_OF_RANGE_MV if trip is None else volts_to_mv(trip)
+
+
 def volts_to_mv(trip):
     """A trip point on IN, in mV above the 1.0 V baseline; None stays None."""
     return None if trip is None else (trip - 1.0) * 1000
@@ -54,8 +63,14 @@ def volts_to_mv(trip):
 # Decks
 # -----------------------------------------------------------------------------
 
-def ramp_lines(name, span):
-    return [f"tran 2n {0.25 + span / 10:g}u", f"meas tran {name} find v(in) when v(hit)=v(halfd) rise=1 from=0.21u"]
+def ramp_lines(name, span, fall_name=None):
+    """The rising trip on the way up; with fall_name, the ramp runs back down
+    and the falling trip is measured too."""
+    lines = [f"tran 2n {0.25 + (2 if fall_name else 1) * span / 10:g}u",
+             f"meas tran {name} find v(in) when v(hit)=v(halfd) rise=1 from=0.21u"]
+    if fall_name:
+        lines.append(f"meas tran {fall_name} find v(in) when v(hit)=v(halfd) fall=1 from=0.21u")
+    return lines
 
 
 def untrimmed_deck():
@@ -70,18 +85,20 @@ def balance_deck(codes, trip_mid_mv, vdd):
 
 
 def verify_deck(code):
-    """Rising trip at each setting with the code held, then a wake at 5 mV
+    """Rising trip at each setting with the code held, the falling trip at
+    5 mV from a ramp up and back down, then a wake at 5 mV
     with the input at the baseline, followed by two pulses that must fire."""
     control = [".control", SAVE, PRECHECK]
     for setting in SETTINGS:
-        control += [f"alterparam threshold_mv = {setting:g}", "reset", *ramp_lines(f"trip_{int(setting)}", 20)]
-    control += ["alterparam threshold_mv = 5", "alterparam mode = 1", "reset",
+        fall = "release_5" if setting == RELEASE_SETTING else None
+        control += [f"alterparam threshold_mv = {setting:g}", "reset", *ramp_lines(f"trip_{int(setting)}", VERIFY_SPAN_MV, fall)]
+    control += ["alterparam mode = 1", "reset",
                 "set wr_singlescale", "set wr_vecnames", "tran 1n 4.5u 0 1n",
                 "linearize " + " ".join(hits.COLUMNS[1:]), "wrdata hits.txt " + " ".join(hits.COLUMNS[1:]), ".endc"]
     # The check before the stimulus runs at the search setting: at 5 mV a
     # sample whose release point is under the baseline can sit with HIT high,
     # which the wake run below counts.
-    return sources(SEARCH_SETTING, code, 20) + "\n".join(control)
+    return sources(SEARCH_SETTING, code, VERIFY_SPAN_MV) + "\n".join(control)
 
 
 # -----------------------------------------------------------------------------
@@ -118,6 +135,7 @@ def main():
     for setting, trip in trips.items():
         print(f"trip_{int(setting)}_mv = {OUT_OF_RANGE_MV if trip is None else trip:.4f}")
     print(f"error_mv = {worst_error(trips):.4f}")
+    print(f"release_mv = {release_point(checked.get('release_5')):.4f}")
     print(f"comparator_share_mv = {comparator:.4f}")
     print(f"false_hits = {wake['errors']}")
     print(f"wake_extra = {wake['extra']}")

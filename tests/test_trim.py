@@ -63,6 +63,24 @@ def test_volts_to_mv():
     assert trim.volts_to_mv(None) is None
 
 
+def test_ramp_lines_release_runs_back_down():
+    up = trim.ramp_lines("trip_5", 20)
+    both = trim.ramp_lines("trip_5", 20, "release_5")
+    assert up[0] == "tran 2n 2.25u" and len(up) == 2
+    assert both[0] == "tran 2n 4.25u"
+    assert "trip_5" in both[1] and "rise=1" in both[1]
+    assert "release_5" in both[2] and "fall=1" in both[2]
+
+
+def test_release_point():
+    assert trim.release_point(1.0021) == pytest.approx(2.1)
+    assert trim.release_point(0.9979) == pytest.approx(-2.1)
+
+
+def test_release_point_missing_fall_is_far_below():
+    assert trim.release_point(None) == -trim.OUT_OF_RANGE_MV
+
+
 def test_balance_interpolates_each_code():
     # OP - ON rises 2 mV per mV of input and is zero 0.4 mV above the expected point.
     codes, trip_mid = [31, 32], 20.0
