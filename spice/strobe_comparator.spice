@@ -37,10 +37,4 @@ XMLN   CN   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 
 XMXP   CP   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=5.64 L=1 ad=1.64 as=1.64 pd=11.86 ps=11.86 $ cross-coupled
 XMXN   CN   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=4.4 L=1 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ cross-coupled
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-CWCP   CP   VSS 10f   $ estimated wire load
-CWCN   CN   VSS 10f   $ estimated wire load
-
 .ends strobe_comparator

@@ -52,11 +52,4 @@ XMGN2  GX   READY VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 p
 XMDP   HIT  HB    VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 fF and an inverter in about 0.2 ns
 XMDN   HIT  HB    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-CWFO   FO   VSS 5f   $ estimated wire load
-CWXH   XH   VSS 3f   $ estimated wire load
-CWHB   HB   VSS 3f   $ estimated wire load
-
 .ends strobe_output
