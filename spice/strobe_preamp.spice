@@ -134,15 +134,4 @@ XMSN2  ON   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0
 XMSN3  ON   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSN4  ON   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-CWDP   DP   VSS 20f  $ estimated wire load
-CWDN   DN   VSS 20f  $ estimated wire load
-CWGP   GP   VSS 10f  $ estimated wire load
-CWGN   GN   VSS 10f  $ estimated wire load
-CWOP   OP   VSS 25f  $ estimated wire load and well junction
-CWON   ON   VSS 25f  $ estimated wire load and well junction
-CWINP  INP  VSS 20f  $ estimated wire load
-
 .ends strobe_preamp
