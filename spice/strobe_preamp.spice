@@ -77,7 +77,18 @@ XMTT2  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0
 XMTT3  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTT4  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The idle drain sits near GP so that both devices see the same Vds.
-XRTD   VDDA GTD  VSS  sky130_fd_pr__res_high_po_0p69 L=75.3  $ about 36 kOhm
+XRTD1  VDDA TD1  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45  $ 12 RL units in series, about 43 kOhm
+XRTD2  TD1  TD2  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRTD3  TD2  TD3  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRTD4  TD3  TD4  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRTD5  TD4  TD5  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRTD6  TD5  TD6  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRTD7  TD6  TD7  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRTD8  TD7  TD8  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRTD9  TD8  TD9  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRTD10 TD9  TD10 VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRTD11 TD10 TD11 VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRTD12 TD11 GTD  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
 
 * -----------------------------------------------------------------------------
 * Trim transconductor GD
@@ -87,27 +98,36 @@ XRTD   VDDA GTD  VSS  sky130_fd_pr__res_high_po_0p69 L=75.3  $ about 36 kOhm
 * 10 uA on GN matches GT's on GP.
 XMDM   GN   VMID GDA  VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same unit as GT
 XMDD   GDD  VDAC GDB  VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRDG1  GDA  GR1  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25  $ 16 units of about 3 kOhm, gD about gT/8
-XRDG2  GR1  GR2  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG3  GR2  GR3  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG4  GR3  GR4  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG5  GR4  GR5  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG6  GR5  GR6  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG7  GR6  GR7  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG8  GR7  GR8  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG9  GR8  GR9  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG10 GR9  GR10 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG11 GR10 GR11 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG12 GR11 GR12 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG13 GR12 GR13 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG14 GR13 GR14 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG15 GR14 GR15 VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
-XRDG16 GR15 GDB  VSS  sky130_fd_pr__res_high_po_0p69 L=5.25
+XRDG1  GDA  GR1  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45  $ 14 RL units in series, about 50 kOhm, gD about gT/8
+XRDG2  GR1  GR2  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG3  GR2  GR3  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG4  GR3  GR4  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG5  GR4  GR5  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG6  GR5  GR6  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG7  GR6  GR7  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG8  GR7  GR8  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG9  GR8  GR9  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG10 GR9  GR10 VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG11 GR10 GR11 VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG12 GR11 GR12 VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG13 GR12 GR13 VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDG14 GR13 GDB  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
 XMDA1  GDA  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 NB units, 10 uA
 XMDA2  GDA  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDB1  GDB  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDB2  GDB  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRDD   VDDA GDD  VSS  sky130_fd_pr__res_high_po_0p69 L=75.3  $ idle drain near GN, as for GT
+XRDD1  VDDA DD1  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45  $ 12 RL units in series, idle drain near GN as for GT
+XRDD2  DD1  DD2  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDD3  DD2  DD3  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDD4  DD3  DD4  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDD5  DD4  DD5  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDD6  DD5  DD6  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDD7  DD6  DD7  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDD8  DD7  DD8  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDD9  DD8  DD9  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDD10 DD9  DD10 VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDD11 DD10 DD11 VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
+XRDD12 DD11 GDD  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
 
 * -----------------------------------------------------------------------------
 * Standing current return
