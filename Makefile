@@ -2,20 +2,30 @@
 # Makefile    ninth-strobe main run and test run
 # =============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+MAGIC    ?= magic
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel stimulus stimulus-check setup test pytest signoff pending clean
+.PHONY: all channel stimulus stimulus-check layout setup test pytest signoff pending clean
 
 all: channel
 
 # -----------------------------------------------------------------------------
 # Main run: the whole channel at typical
 # -----------------------------------------------------------------------------
-channel: stimulus
+channel: stimulus layout
 	$(SIGNOFF) sim signoff/strobe.toml channel --corner tt
+
+# -----------------------------------------------------------------------------
+# Drawn core, built from its script and never committed
+# -----------------------------------------------------------------------------
+layout: build/gds/strobe_core.gds
+
+build/gds/strobe_core.gds: layout/strobe_core.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/strobe_core.tcl
 
 # -----------------------------------------------------------------------------
 # Generated bench inputs
@@ -30,7 +40,7 @@ stimulus-check: stimulus
 # -----------------------------------------------------------------------------
 # Test run: build, own tests, then every sign-off configuration
 # -----------------------------------------------------------------------------
-test: setup stimulus-check pytest signoff pending
+test: setup stimulus-check layout pytest signoff pending
 
 # pytest is the one package the tests need beyond the machine's tools.
 setup:

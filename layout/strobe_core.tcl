@@ -1,0 +1,637 @@
+# =============================================================================
+# strobe_core.tcl    drawn core of one discriminator channel
+# =============================================================================
+
+drc off
+snap internal
+load strobe_core
+
+# -----------------------------------------------------------------------------
+# Grid
+# -----------------------------------------------------------------------------
+# Rows of generated devices alternate with channels of metal2 tracks. Each
+# pin reaches its net's track on a metal1 stub; metal3 straps join the
+# tracks of a net between channels, and metal4 bars bring the MIM plates to
+# the straps.
+set pitch     0.6     ;# track pitch in a channel
+set margin    0.6     ;# ring centre line to the first track
+set strap     0.7     ;# metal3 strap pitch
+set left      1.0     ;# default start of a row
+set width     59.5    ;# last strap column
+set dnwmargin 1.7     ;# device ring to deep n-well edge
+
+array set model {
+    n   sky130_fd_pr__nfet_01v8
+    nl  sky130_fd_pr__nfet_01v8_lvt
+    nlw sky130_fd_pr__nfet_01v8_lvt
+    p   sky130_fd_pr__pfet_01v8
+    pl  sky130_fd_pr__pfet_01v8_lvt
+}
+
+# The two sides of each differential node take the two ends of a channel
+# half, and their straps keep apart, because coupling between them counts
+# twice against the signal.
+set first {GP DP OP CP}
+set last  {CN ON DN GN}
+array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 VR 59.25}
+
+set rowtop  0.0       ;# top of the last row
+set lastkind {}       ;# wells at the top of the last row
+set channel 0         ;# channel below the next row
+set upnets  {}        ;# nets waiting in the next channel's lower half
+set pins    {}        ;# net x y channel half
+set bars    {}        ;# net x y of each MIM plate bar
+set keepout {}        ;# MIM areas that no strap may cross
+set dummies 0
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# The metal pads are longer than the cut along the wire, which meets the
+# one-direction overlap rules without widening the wire.
+proc via {type x y} {
+    set pads [dict get {
+        mcon {m1 0.115 0.145 mcon 0.085 0.085}
+        via1 {m1 0.13 0.18 m2 0.18 0.13 via1 0.13 0.13}
+        via2 {m2 0.19 0.15 m3 0.17 0.17 via2 0.14 0.14}
+        via3 {m3 0.2 0.2 m4 0.2 0.2 via3 0.16 0.16}
+    } $type]
+    foreach {layer hx hy} $pads {
+        rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    }
+}
+
+# A pin is a metal1 point that a stub joins to its net's track, down into
+# the channel below the row or up into the channel above it.
+proc pin {net x y dir} {
+    global pins channel upnets
+    if {$dir eq "down"} {
+        lappend pins [list $net $x $y [expr {$channel - 1}] d]
+    } else {
+        lappend pins [list $net $x $y $channel u]
+        lappend upnets $net
+    }
+}
+
+proc rank {a b} {
+    global first last
+    foreach net {a b} {
+        set i [lsearch $first [set $net]]
+        set j [lsearch $last [set $net]]
+        set key($net) [expr {$i >= 0 ? $i - 100 : ($j >= 0 ? $j + 100 : 0)}]
+    }
+    if {$key(a) != $key(b)} {return [expr {$key(a) < $key(b) ? -1 : 1}]}
+    return [string compare $a $b]
+}
+
+# Reserves the channel under a new row and returns the row's base. Deep
+# n-well keeps 4.5 um from any other n-well, so that pair of rows gets more
+# room. Tracks are placed once every pin is known.
+proc newrow {downnets height kind} {
+    global rowtop lastkind channel upnets chan pitch margin
+    set up   [lsort -unique $upnets]
+    set down [lsort -unique $downnets]
+    set gap  [expr {2 * $margin + 0.4 + $pitch * ([llength $up] + [llength $down])}]
+    if {[lsort [concat $kind $lastkind]] eq "dnw nw"} {set gap [expr {max($gap, 4.3)}]}
+    set base [expr {$rowtop + $gap}]
+    set chan($channel) [list $rowtop $base $up $down]
+    set rowtop [expr {$base + $height}]
+    set lastkind $kind
+    set upnets {}
+    incr channel
+    return $base
+}
+
+proc place {name device x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$device $name {*}$args
+    return [cellname property [instance list celldef $name] FIXED_BBOX]
+}
+
+# -----------------------------------------------------------------------------
+# Transistor row
+# -----------------------------------------------------------------------------
+# One line a device: name, type, finger width, length, fingers, then the
+# drain, gate, source and body nets. A name of "dummy" draws a dummy.
+# Neighbours with the same well and body share their guard ring sides; nlw
+# devices sit in one deep n-well, each in its own p-well.
+proc row {gates table {x ""}} {
+    global model left dnwmargin dummies
+    if {$x eq ""} {set x $left}
+    set up [expr {$gates eq "up"}]
+    set sd [expr {$up ? "down" : "up"}]
+
+    set down {}
+    set height 0
+    set lift 0
+    set kind {}
+    foreach {name type w l nf d g s b} $table {
+        if {$up} {lappend down $d $s $b} else {lappend down $g}
+        set t [expr {[string match p* $type] ? 0.485 : 0.44}]
+        set height [expr {max($height, $w + $t + 0.83)}]
+        if {[string match p* $type]} {set kind nw}
+        if {$type eq "nlw"} {
+            set lift [expr {$dnwmargin + 0.6}]
+            set kind dnw
+            if {$up} {lappend down VDDA}
+        }
+    }
+    set base [expr {[newrow $down [expr {$height + 2 * $lift}] $kind] + $lift}]
+
+    set previous {}
+    set well {}
+    foreach {name type w l nf d g s b} [concat $table {end - 0 0 0 - - - -}] {
+        if {$well ne {} && $type ne "nlw"} {
+            # Close the deep n-well: ring, tap and the walls between p-wells.
+            set bottom [expr {$base - $dnwmargin}]
+            set top [expr {$base + $wellheight + $dnwmargin}]
+            box [um $well] [um $bottom] [um [expr {$x + $dnwmargin}]] [um $top]
+            sky130::deep_nwell_draw
+            foreach wall $walls {
+                rect nwell [expr {$wall - 0.5}] $bottom [expr {$wall + 0.5}] $top
+            }
+            set tapy [expr {$up ? $bottom - 0.03 : $top + 0.03}]
+            via mcon [expr {$well + 0.6}] $tapy
+            pin VDDA [expr {$well + 0.6}] $tapy $sd
+            set x [expr {$x + $dnwmargin + ([string match p* $type] ? 5.0 : 2.0)}]
+            set well {}
+            set previous {}
+        }
+        if {$name eq "end"} break
+
+        set class [list [string index $type 0] $b]
+        if {$type eq "nlw"} {
+            if {$well eq {}} {
+                if {$previous ne {}} {set x [expr {$x + 2.0}]}
+                set well $x
+                set walls {}
+                set wellheight 0
+                set x [expr {$x + $dnwmargin}]
+            } else {
+                lappend walls [expr {$x + 1.2}]
+                set x [expr {$x + 2.4}]
+            }
+        } elseif {$previous ne {} && $class ne $previous} {
+            set x [expr {$x + 2.0}]
+        }
+        set previous $class
+        if {$name eq "dummy"} {set name DUMMY[incr dummies]}
+
+        # Gates are contacted on one side only, so the stripes of drains
+        # and sources leave the other way. The right ring side has no
+        # contacts: it lies on the next device's left side.
+        set extra [expr {$up ? {topc 1 botc 0} : {topc 0 botc 1}}]
+        if {$nf > 1 && $l < 0.26} {lappend extra min_allc 0}
+        lassign [place $name $model($type) $x $base w $w l $l nf $nf grc 0 guard 1 {*}$extra] \
+            llx lly urx ury
+        set ox [expr {$x - $llx * 0.005}]
+        set oy [expr {$base - $lly * 0.005}]
+        if {$type eq "nlw"} {set wellheight [expr {max($wellheight, ($ury - $lly) * 0.005)}]}
+
+        set t  [expr {[string match p* $type] ? 0.485 : 0.44}]
+        set he [expr {$nf > 1 ? max($l, 0.185) / 2.0 : $l / 2.0}]
+        set dx [expr {2 * $he + 0.29}]
+        set sign [expr {$up ? 1 : -1}]
+        set y0 [expr {$oy - $sign * ($t - 0.13) / 2}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            pin [expr {$k % 2 ? $s : $d}] [expr {$ox + ($k - $nf / 2.0) * $dx}] $y0 $sd
+        }
+        set gy [expr {$y0 + $sign * ($w / 2.0 + $t - 0.165)}]
+        set span [expr {($nf - 1) / 2.0 * $dx + 0.1}]
+        rect m1 [expr {$ox - $span}] [expr {$gy - 0.115}] [expr {$ox + $span}] [expr {$gy + 0.115}]
+        pin $g $ox $gy $gates
+        set corner [expr {$up ? $base : $base + ($ury - $lly) * 0.005}]
+        via mcon $x $corner
+        pin $b $x $corner $sd
+        set x [expr {$ox + $urx * 0.005}]
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Resistor strip
+# -----------------------------------------------------------------------------
+# res_high_po_0p69 L=6.45 units side by side in one generator array. Each
+# chain is a count, the net at its first and last head, and the side
+# (b or t) where it starts; it snakes through adjacent units on metal1.
+proc strip {name chains {x ""}} {
+    global left stripy
+    if {$x eq ""} {set x $left}
+    set units 0
+    set down VSS
+    foreach {count from to side} $chains {
+        incr units $count
+        set last [expr {$count % 2 ? ($side eq "b" ? "t" : "b") : $side}]
+        if {$side eq "b"} {lappend down $from}
+        if {$last eq "b"} {lappend down $to}
+    }
+    set base [newrow $down 11.74 {}]
+    lassign [place $name sky130_fd_pr__res_high_po_0p69 $x $base l 6.45 nx $units guard 1] llx lly urx
+    set ox [expr {$x - $llx * 0.005}]
+    set oy [expr {$base - $lly * 0.005}]
+    set stripy($name) [list $x $oy [expr {$x + ($urx - $llx) * 0.005}]]
+    via mcon $x $base
+    pin VSS $x $base down
+
+    set column 0
+    foreach {count from to side} $chains {
+        for {set unit 0} {$unit < $count} {incr unit} {
+            set hx [expr {$ox + ($column - ($units - 1) / 2.0) * 1.17}]
+            set hy [expr {$oy + ($side eq "b" ? -4.22 : 4.22)}]
+            if {$unit == 0} {pin $from $hx $hy [expr {$side eq "b" ? "down" : "up"}]}
+            set side [expr {$side eq "b" ? "t" : "b"}]
+            set hy [expr {$oy + ($side eq "b" ? -4.22 : 4.22)}]
+            if {$unit == $count - 1} {
+                pin $to $hx $hy [expr {$side eq "b" ? "down" : "up"}]
+            } else {
+                rect m1 $hx [expr {$hy - 0.25}] [expr {$hx + 1.17}] [expr {$hy + 0.25}]
+            }
+            incr column
+        }
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Output stage
+# -----------------------------------------------------------------------------
+# Room for the level shifter to VDDD and the sleep pull-up.
+set rowtop 10.0
+
+row up {
+    XMDP   p    2     0.15  1   HIT   HB     VDDD  VDDD
+    XMGP2  p    1     0.15  1   HB    READY  VDDA  VDDA
+    XMGP1  p    1     0.15  1   HB    XH     VDDA  VDDA
+    XMLP2  p    0.84  0.5   1   XH    XL     VDDA  VDDA
+    XMLP1  p    0.84  0.5   1   XL    XH     VDDA  VDDA
+    XMBP   pl   2     0.35  1   FB    FA     VR    VR
+    XMAP   pl   4.7   1     2   FA    FO     VR    VR
+} 14.0
+
+row down {
+    XMDN   n    1     0.15  1   HIT   HB     VSS   VSS
+    XMGN2  n    1     0.15  1   GX    READY  VSS   VSS
+    XMGN1  n    1     0.15  1   HB    XH     GX    VSS
+    XMLN2  n    4     0.15  1   XH    FA     VSS   VSS
+    XMLN1  n    4     0.15  1   XL    FB     VSS   VSS
+    XMBN   n    0.42  0.15  1   FB    FA     VSS   VSS
+    XMAN1  n    2     1     1   FA    NB     VSS   VSS
+    XMAN2  n    2     1     1   FA    NB     VSS   VSS
+    XMAN3  n    2     1     1   FA    NB     VSS   VSS
+    XMAN4  n    2     1     1   FA    NB     VSS   VSS
+} 14.0
+
+row up {
+    XMFS1  n    2     1     1   FO    NB     VSS   VSS
+    XMFS2  n    2     1     1   FO    NB     VSS   VSS
+    XMF    nlw  4     0.25  2   VDDA  CP     FO    FO
+    XMR    nlw  4     0.25  2   VDDA  VDDA   VR    VR
+    XMRS1  n    2     1     1   VR    NB     VSS   VSS
+    XMRS2  n    2     1     1   VR    NB     VSS   VSS
+} 14.0
+
+# -----------------------------------------------------------------------------
+# Comparator
+# -----------------------------------------------------------------------------
+# Loads in halves, mirrored about the centre of the row, drains up to the
+# pair's.
+row down {
+    XMCB1  p    4     1     1   CB    PB     VDDA  VDDA
+    dummy  pl   2     1     1   VDDA  VDDA   VDDA  VDDA
+    XMLPa  pl   2     1     1   CP    CP     VDDA  VDDA
+    XMXNa  pl   2.2   1     1   CN    CP     VDDA  VDDA
+    XMXPa  pl   2.82  1     1   CP    CN     VDDA  VDDA
+    XMLNa  pl   2     1     1   CN    CN     VDDA  VDDA
+    XMLNb  pl   2     1     1   CN    CN     VDDA  VDDA
+    XMXPb  pl   2.82  1     1   CP    CN     VDDA  VDDA
+    XMXNb  pl   2.2   1     1   CN    CP     VDDA  VDDA
+    XMLPb  pl   2     1     1   CP    CP     VDDA  VDDA
+    dummy  pl   2     1     1   VDDA  VDDA   VDDA  VDDA
+    XMCB2  p    4     1     1   CB    PB     VDDA  VDDA
+} 16.0
+
+# Tail, then the pair as ABBA in W=16 units.
+row up {
+    XMCT1  n    4     0.5   2   CTAIL CB     VSS   VSS
+    XMCT2  n    4     0.5   2   CTAIL CB     VSS   VSS
+    XMCT3  n    4     0.5   2   CTAIL CB     VSS   VSS
+    XMCD   n    4     0.5   2   CB    CB     VSS   VSS
+    XMCT4  n    4     0.5   2   CTAIL CB     VSS   VSS
+    XMCT5  n    4     0.5   2   CTAIL CB     VSS   VSS
+    XMCT6  n    4     0.5   2   CTAIL CB     VSS   VSS
+    dummy  nl   8     1     2   VSS   VSS    VSS   VSS
+    XMCP1  nl   8     1     2   CN    OP     CTAIL VSS
+    XMCN1  nl   8     1     2   CP    ON     CTAIL VSS
+    XMCN2  nl   8     1     2   CP    ON     CTAIL VSS
+    XMCP2  nl   8     1     2   CN    OP     CTAIL VSS
+    dummy  nl   8     1     2   VSS   VSS    VSS   VSS
+}
+
+# -----------------------------------------------------------------------------
+# Preamplifier
+# -----------------------------------------------------------------------------
+# The input side's shift network: RLN and RSN under XCSN.
+strip RFIELDN {
+    2   VSS   VSS   b
+    1   VDDA  DN    t
+    7   DN    GN    b
+    2   VSS   VSS   b
+} 8.0
+
+# Input pair, GT and GD: one lvt unit (W=16 as four fingers of 4) in a
+# common-centroid array of two rows around the followers.
+row down {
+    dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
+    XMRF3  nl   4     0.5   4   DP    VBL    TAIL  VSS
+    XMIN3  nl   4     0.5   4   DN    INP    TAIL  VSS
+    XMDM   nl   4     0.5   4   GN    VMID   GDA   VSS
+    XMTB   nl   4     0.5   4   GTD   VBL    GTS   VSS
+    XMIN4  nl   4     0.5   4   DN    INP    TAIL  VSS
+    XMRF4  nl   4     0.5   4   DP    VBL    TAIL  VSS
+    dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
+    XMPN   p    4     1     1   GN    PB     VDDA  VDDA
+}
+
+row up {
+    XMDA1  n    2     1     1   GDA   NB     VSS   VSS
+    XMDA2  n    2     1     1   GDA   NB     VSS   VSS
+    XMDB1  n    2     1     1   GDB   NB     VSS   VSS
+    XMDB2  n    2     1     1   GDB   NB     VSS   VSS
+    XMFP   nlw  4     0.25  4   VDDA  GP     OP    OP
+    XMFN   nlw  4     0.25  4   VDDA  GN     ON    ON
+    XMSP1  n    2     1     1   OP    NB     VSS   VSS
+    XMSN1  n    2     1     1   ON    NB     VSS   VSS
+    XMSP2  n    2     1     1   OP    NB     VSS   VSS
+    XMSN2  n    2     1     1   ON    NB     VSS   VSS
+    XMSP3  n    2     1     1   OP    NB     VSS   VSS
+    XMSN3  n    2     1     1   ON    NB     VSS   VSS
+    XMSP4  n    2     1     1   OP    NB     VSS   VSS
+    XMSN4  n    2     1     1   ON    NB     VSS   VSS
+}
+
+row up {
+    dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
+    XMIN1  nl   4     0.5   4   DN    INP    TAIL  VSS
+    XMRF1  nl   4     0.5   4   DP    VBL    TAIL  VSS
+    XMTH   nl   4     0.5   4   GP    VTHR   GTS   VSS
+    XMDD   nl   4     0.5   4   GDD   VDAC   GDB   VSS
+    XMRF2  nl   4     0.5   4   DP    VBL    TAIL  VSS
+    XMIN2  nl   4     0.5   4   DN    INP    TAIL  VSS
+    dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
+    XMPP   p    4     1     1   GP    PB     VDDA  VDDA
+}
+
+# The reference side's shift network under XCSP, then the idle drains and
+# the degeneration under XCR.
+strip RFIELDP {
+    2   VSS   VSS   b
+    1   VDDA  DP    b
+    7   DP    GP    t
+    2   VSS   VSS   b
+} 8.0
+
+strip RFIELDQ {
+    2   VSS   VSS   b
+    12  VDDA  GTD   b
+    14  GDA   GDB   b
+    12  VDDA  GDD   b
+    2   VSS   VSS   b
+}
+
+row up {
+    dummy  n    2     1     1   VSS   VSS    VSS   VSS
+    XMTT1  n    2     1     1   GTS   NB     VSS   VSS
+    XMTT2  n    2     1     1   GTS   NB     VSS   VSS
+    XMTL1  n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL2  n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL3  n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL4  n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL5  n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL6  n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL7  n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL8  n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL9  n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL10 n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL11 n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL12 n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL13 n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL14 n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL15 n    2     1     1   TAIL  NB     VSS   VSS
+    XMTL16 n    2     1     1   TAIL  NB     VSS   VSS
+    XMTT3  n    2     1     1   GTS   NB     VSS   VSS
+    XMTT4  n    2     1     1   GTS   NB     VSS   VSS
+    dummy  n    2     1     1   VSS   VSS    VSS   VSS
+}
+newrow {} 0 {}
+
+# -----------------------------------------------------------------------------
+# MIM capacitors over the resistor field
+# -----------------------------------------------------------------------------
+# Each plate is brought out on a metal4 bar to its net's strap; the bottom
+# plate through the generator's metal4 strip on the right edge. Bars run
+# below the capacitor for dir -1 and above it for dir 1.
+proc mim {name w l x y top bottom dir} {
+    global bars keepout
+    place $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l
+    set ox [expr {$x + $w / 2.0 + 0.93}]
+    set oy [expr {$y + $l / 2.0 + 0.2}]
+    set strip [expr {$ox - 0.73 + $w / 2.0 + 1.4}]
+    set plate [expr {$ox - 0.73 + $w / 2.0 - 4.0}]
+    set edge  [expr {$oy + $dir * ($l / 2.0 - 0.3)}]
+    set ystrip [expr {$oy + $dir * ($l / 2.0 + 0.7)}]
+    set yplate [expr {$oy + $dir * ($l / 2.0 + 1.5)}]
+    rect m4 [expr {$strip - 0.24}] $edge [expr {$strip + 0.24}] $ystrip
+    rect m4 [expr {$plate - 0.5}] $edge [expr {$plate + 0.5}] $yplate
+    lappend bars [list $bottom [expr {$strip - 0.24}] $ystrip] [list $top [expr {$plate - 0.5}] $yplate]
+    lappend keepout [list [expr {$x - 1.6}] [expr {$y - 1.6}] [expr {$x + $w + 3.46}] [expr {$y + $l + 2.0}]]
+}
+
+foreach {name field top bottom dir} {XCSP RFIELDP DP GP -1 XCSN RFIELDN DN GN 1} {
+    mim $name 30 30 0.5 [expr {[lindex $stripy($field) 1] - 15.2}] $top $bottom $dir
+}
+lassign $stripy(RFIELDQ) x y x2
+mim XCR 8 8 [expr {$x2 - 12.0}] [expr {$y - 4.2}] VR VSS -1
+
+# -----------------------------------------------------------------------------
+# Straps
+# -----------------------------------------------------------------------------
+foreach p $pins {
+    lassign $p net x y c half
+    lappend stubs($c,$half,$net) $x
+}
+
+# A net with pins on both sides of a channel shares one middle track,
+# unless a stub from below to a higher shared track would cross a stub from
+# above to a lower one. The rest fill the channel from its edges.
+foreach c [array names chan] {
+    lassign $chan($c) bottom top up down
+    set shared {}
+    foreach net [lsort -command rank $up] {
+        if {$net ni $down} continue
+        set clear 1
+        foreach other $shared {
+            foreach xb $stubs($c,u,$net) {
+                foreach xa $stubs($c,d,$other) {
+                    if {abs($xa - $xb) < 0.45} {set clear 0}
+                }
+            }
+        }
+        if {$clear} {lappend shared $net}
+    }
+    set y [expr {$bottom + $margin}]
+    foreach net [concat [lsort -command rank $up] $shared] {
+        if {$net in $shared && ![info exists placed($c,$net)]} {
+            set placed($c,$net) 1
+            continue
+        }
+        set track($c,u,$net) $y
+        set y [expr {$y + $pitch}]
+    }
+    set y [expr {$top - $margin}]
+    foreach net [lsort -command rank $down] {
+        if {$net in $shared} {
+            set track($c,d,$net) $track($c,u,$net)
+            continue
+        }
+        set track($c,d,$net) $y
+        set y [expr {$y - $pitch}]
+    }
+}
+
+foreach p $pins {
+    lassign $p net x y c half
+    if {[info exists track($c,u,$net)] && [info exists track($c,d,$net)] &&
+        $track($c,u,$net) == $track($c,d,$net)} {set half u}
+    lappend tracks($net) $c,$half
+    lappend xs($c,$half,$net) $x
+    lappend pinx($net) $x
+}
+foreach b $bars {
+    lassign $b net x y
+    lappend pinx($net) $x
+    set xmin($net) [expr {$x + 0.6}]
+}
+
+# Each net that meets more than one track or a MIM bar gets one metal3
+# strap, on the free column nearest its pins or its own column.
+set spans {}
+foreach net [array names tracks] {
+    set ys {}
+    foreach key [lsort -unique $tracks($net)] {lappend ys $track($key,$net)}
+    set ys [lsort -real -unique $ys]
+    foreach b $bars {if {[lindex $b 0] eq $net} {lappend ys [lindex $b 2]}}
+    if {[llength $ys] > 1} {
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        lappend spans [list [expr {[info exists column($net)] ? 1e3 : $y2 - $y1}] $net $y1 $y2]
+    }
+}
+set taken {}
+foreach span [lsort -real -decreasing -index 0 $spans] {
+    lassign $span length net y1 y2
+    if {[info exists column($net)]} {
+        set want $column($net)
+    } else {
+        set want [expr {([tcl::mathfunc::max {*}$pinx($net)] + [tcl::mathfunc::min {*}$pinx($net)]) / 2}]
+    }
+    set best {}
+    for {set x 0.75} {$x <= $width} {set x [expr {$x + $strap}]} {
+        if {[info exists xmin($net)] && $x < $xmin($net)} continue
+        set free 1
+        foreach t $taken {
+            lassign $t tx ty1 ty2
+            if {abs($tx - $x) < 0.01 && $ty1 < $y2 + 1.0 && $ty2 > $y1 - 1.0} {set free 0}
+        }
+        foreach k $keepout {
+            lassign $k kx1 ky1 kx2 ky2
+            if {$x > $kx1 && $x < $kx2 && $ky1 < $y2 + 0.5 && $ky2 > $y1 - 0.5} {set free 0}
+        }
+        if {$free && ($best eq {} || abs($x - $want) < abs($best - $want))} {set best $x}
+    }
+    if {$best eq {}} {error "no strap column for $net"}
+    lappend taken [list $best $y1 $y2]
+    set riser($net) $best
+    rect m3 [expr {$best - 0.15}] [expr {$y1 - 0.2}] [expr {$best + 0.15}] [expr {$y2 + 0.2}]
+}
+
+# Ports leave on the lowest track of their net at the left edge.
+set ports {INP VBL VTHR VDAC VMID NB PB READY HIT VDDA VDDD VSS}
+foreach net $ports {
+    set low {}
+    foreach key [lsort -unique $tracks($net)] {
+        if {$low eq {} || $track($key,$net) < $track($low,$net)} {set low $key}
+    }
+    lappend xs($low,$net) 0.25
+    set portkey($net) $low
+}
+
+foreach key [array names xs] {
+    lassign [split $key ,] c half net
+    set y $track($c,$half,$net)
+    set x1 [tcl::mathfunc::min {*}$xs($key)]
+    set x2 [tcl::mathfunc::max {*}$xs($key)]
+    if {[info exists riser($net)]} {
+        set x1 [expr {min($x1, $riser($net))}]
+        set x2 [expr {max($x2, $riser($net))}]
+        via via2 $riser($net) $y
+    }
+    rect m2 [expr {$x1 - 0.25}] [expr {$y - 0.15}] [expr {$x2 + 0.25}] [expr {$y + 0.15}]
+}
+# Stubs that reach a shared track from both sides may land closer than the
+# via spacing; such neighbours share one via and a metal1 bridge.
+foreach p $pins {
+    lassign $p net x y c half
+    set ty $track($c,$half,$net)
+    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ty
+    lappend landed($ty,$net) $x
+}
+foreach key [array names landed] {
+    set ty [lindex [split $key ,] 0]
+    set group {}
+    foreach x [concat [lsort -real -unique $landed($key)] 1e6] {
+        if {$group ne {} && $x - [lindex $group end] >= 0.6} {
+            rect m1 [expr {[lindex $group 0] - 0.13}] [expr {$ty - 0.18}] \
+                [expr {[lindex $group end] + 0.13}] [expr {$ty + 0.18}]
+            via via1 [lindex $group 0] $ty
+            set group {}
+        }
+        lappend group $x
+    }
+}
+foreach b $bars {
+    lassign $b net x y
+    rect m4 $x [expr {$y - 0.2}] $riser($net) [expr {$y + 0.2}]
+    via via3 $riser($net) $y
+}
+
+# -----------------------------------------------------------------------------
+# Ports and probe labels
+# -----------------------------------------------------------------------------
+foreach net $ports {
+    set y $track($portkey($net),$net)
+    box 0um [um [expr {$y - 0.15}]] 0.3um [um [expr {$y + 0.15}]]
+    label $net FreeSans 0.2um 0 0 0 c metal2
+    port make
+}
+foreach net {OP ON CP CN} {
+    set key [lindex [lsort -unique $tracks($net)] 0]
+    set x [lindex $xs($key,$net) 0]
+    set y $track($key,$net)
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net FreeSans 0.2um 0 0 0 c metal2
+}
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "strobe_core: %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+file mkdir build/gds
+gds write build/gds/strobe_core.gds
+quit -noprompt
