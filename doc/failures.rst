@@ -128,3 +128,28 @@ INP when TEST changed at the baseline, enough to fire HIT at any setting. The
 switches were cut to pfet_01v8_lvt W=22 L=0.35 and nfet_01v8_lvt W=4 L=0.15,
 each gate got its own RC-slowed line, and the paths switch make-before-break.
 The glitch is now under 0.7 mV at every corner.
+
+15. Extracted core far slower than its schematic
+================================================
+
+The first drawn core, extracted with capacitance only, took 12.0 ns from the
+crossing to HIT at tt and the 20 mV setting, against 6.0 ns for its schematic
+without wire loads. The figures in this entry come from ``signoff sim`` runs
+of signoff/strobe_core.toml on the extracted core. Removing each group of
+extracted capacitors in turn traced about 2 ns each to GP and GN, to CP and
+CN and to the output stage's nodes, and 0.5 ns to OP and ON. A capacitance from
+GP or GN to any node but DP divides the step that CS passes, and the bench's
+input step is six times its 10 mV overdrive, so one percent of CS costs about
+six percent of the overdrive. The first floorplan routed each of these nets
+over about 100 um, ran GP and GN side by side, and laid XCSP's bottom plate
+over tracks of the input side.
+
+Each MIM now lies over its own side's RL and RS, with the input array and the
+followers between the two capacitors. GP and GN take opposite ends of every
+channel and separate straps, OP and ON reach the comparator pair in one
+channel, and the pair's and the loads' drains meet in one channel. The
+extracted delay fell to 10.2 ns at tt, 12.6 ns at ss_cold, 12.0 ns at ss_hot
+and 8.6 ns at ff_hot, which still misses the 8 ns row. Each bottom plate puts
+about 17 fF of its own on GP or GN. With DP on the bottom plate that load
+would fall on RL instead, which needs the plate order of XCSP and XCSN
+changed in the preamplifier's schematic.

@@ -99,6 +99,42 @@ Rows not yet met, and parts not yet built, are listed with their figures in
 `signoff/pending`, which CI prints. While any row stands there the verdict is
 at best SIGNOFF OPEN, and the channel is not signed off.
 
+## Layout
+
+The core is drawn by one Magic script, `layout/strobe_core.tcl`, from the
+kit's device generators. `make layout` runs it and writes
+`build/gds/strobe_core.gds`, which CI builds and which is never committed, and
+`make plot` renders `doc/strobe_core_layout.png` from it. The script needs
+Magic 8.3, and the plot a Python with the klayout module (`PYTHON_EXE`).
+
+Devices are placed in rows from the bottom up: the output stage above a 10 um
+band kept free for its level shifter and sleep pull-up, then the comparator,
+then the preamplifier. The input pair, GT and GD form one common-centroid
+array of the lvt unit with dummies, in two rows on either side of the
+followers, which sit in their own p-wells over deep n-well. Every
+res_high_po segment of the preamplifier is the RL unit. XCSP and XCSN lie
+over their own side's RL and RS, and XCR over the strip of the idle-drain and
+degeneration resistors. The comparator and the output stage are tables of
+one line a device, so a device is added or resized by editing its row.
+
+The size of the drawn core is given below.
+
+| Figure | Value |
+|--------|-------|
+| Width | 59.1 um |
+| Height | 178.7 um |
+| Area | 10,563 um2 |
+
+`signoff/strobe_core.toml` checks the core's DRC and LVS and its delay at the
+20 mV setting after extraction, with the mux, bias cell and DAC simulated as
+schematics. The delay on the extracted core is given below against the 8 ns
+limit. Entry 15 of `doc/failures.rst` traces the difference from the
+schematic.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot |
+|--------|----|---------|--------|--------|
+| Delay at 20 mV, extracted core | 10.2 ns | 12.6 ns | 12.0 ns | 8.6 ns |
+
 ## Required tools
 
 | Tool | Use |
