@@ -68,8 +68,7 @@ proc via {type x y} {
     }
 }
 
-# A pin is a metal1 point that a stub joins to its net's track, down into
-# the channel below the row or up into the channel above it.
+# Pin into the channel below or above its row
 proc pin {net x y dir} {
     global pins channel upnets
     if {$dir eq "down"} {
@@ -80,6 +79,7 @@ proc pin {net x y dir} {
     }
 }
 
+# Track order within a channel half
 proc rank {a b} {
     global first last
     foreach net {a b} {
@@ -91,9 +91,9 @@ proc rank {a b} {
     return [string compare $a $b]
 }
 
-# Reserves the channel under a new row and returns the row's base. Deep
-# n-well keeps 4.5 um from any other n-well, so that pair of rows gets more
-# room. Tracks are placed once every pin is known.
+# Channel under a new row; tracks are placed once every pin is known. Deep
+# n-well must keep 4.5 um from any other n-well, so that pair of rows gets a
+# taller channel.
 proc newrow {downnets height kind} {
     global rowtop lastkind channel upnets chan pitch margin
     set up   [lsort -unique $upnets]
@@ -109,6 +109,7 @@ proc newrow {downnets height kind} {
     return $base
 }
 
+# Generated device with its ring corner at x y
 proc place {name device x y args} {
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::$device $name {*}$args
@@ -123,7 +124,7 @@ proc place {name device x y args} {
 # Neighbours with the same well and body share their guard ring sides; nlw
 # devices sit in one deep n-well, each in its own p-well.
 proc row {gates table {x ""}} {
-    global model left dnwmargin dummies
+    global model left width dnwmargin dummies
     if {$x eq ""} {set x $left}
     set up [expr {$gates eq "up"}]
     set sd [expr {$up ? "down" : "up"}]
@@ -149,7 +150,7 @@ proc row {gates table {x ""}} {
     set well {}
     foreach {name type w l nf d g s b} [concat $table {end - 0 0 0 - - - -}] {
         if {$well ne {} && $type ne "nlw"} {
-            # Close the deep n-well: ring, tap and the walls between p-wells.
+            # Deep n-well, tap and p-well walls
             set bottom [expr {$base - $dnwmargin}]
             set top [expr {$base + $wellheight + $dnwmargin}]
             box [um $well] [um $bottom] [um [expr {$x + $dnwmargin}]] [um $top]
@@ -184,9 +185,9 @@ proc row {gates table {x ""}} {
         set previous $class
         if {$name eq "dummy"} {set name DUMMY[incr dummies]}
 
-        # Gates are contacted on one side only, so the stripes of drains
-        # and sources leave the other way. The right ring side has no
-        # contacts: it lies on the next device's left side.
+        # Gates are contacted on one side only, so that drain and source
+        # stripes can leave the other way. The right ring side carries no
+        # contacts because it lies on the next device's left side.
         set extra [expr {$up ? {topc 1 botc 0} : {topc 0 botc 1}}]
         if {$nf > 1 && $l < 0.26} {lappend extra min_allc 0}
         lassign [place $name $model($type) $x $base w $w l $l nf $nf grc 0 guard 1 {*}$extra] \
@@ -195,6 +196,7 @@ proc row {gates table {x ""}} {
         set oy [expr {$base - $lly * 0.005}]
         if {$type eq "nlw"} {set wellheight [expr {max($wellheight, ($ury - $lly) * 0.005)}]}
 
+        # Stripes, gate bar and body corner
         set t  [expr {[string match p* $type] ? 0.485 : 0.44}]
         set he [expr {$nf > 1 ? max($l, 0.185) / 2.0 : $l / 2.0}]
         set dx [expr {2 * $he + 0.29}]
@@ -212,6 +214,7 @@ proc row {gates table {x ""}} {
         pin $b $x $corner $sd
         set x [expr {$ox + $urx * 0.005}]
     }
+    if {$x > $width} {error "row ending in $name is [expr {$x - $width}] um too wide"}
 }
 
 # -----------------------------------------------------------------------------
@@ -460,6 +463,7 @@ mim XCR 8 8 [expr {$x2 - 12.0}] [expr {$y - 4.2}] VR VSS -1
 # -----------------------------------------------------------------------------
 # Straps
 # -----------------------------------------------------------------------------
+# Tracks
 foreach p $pins {
     lassign $p net x y c half
     lappend stubs($c,$half,$net) $x
@@ -570,6 +574,7 @@ foreach net $ports {
     set portkey($net) $low
 }
 
+# Tracks, stubs and bars
 foreach key [array names xs] {
     lassign [split $key ,] c half net
     set y $track($c,$half,$net)
@@ -627,7 +632,7 @@ foreach net {OP ON CP CN} {
 }
 
 # -----------------------------------------------------------------------------
-# Output
+# GDS
 # -----------------------------------------------------------------------------
 select top cell
 lassign [box values] x1 y1 x2 y2
