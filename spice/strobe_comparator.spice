@@ -50,10 +50,4 @@ XKBS   KG   NB   VSS   VSS  sky130_fd_pr__nfet_01v8     W=2   L=1   ad=0.58 as=0
 XKP    CP   KG   CN    VDDA sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.4 ad=0.41 as=0.41 pd=3.38 ps=3.38    $ small, adds little to CP and CN
 XKN    CN   KG   CP    VDDA sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.4 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-CWCP   CP   VSS 10f   $ estimated wire load
-CWCN   CN   VSS 10f   $ estimated wire load
-
 .ends strobe_comparator
