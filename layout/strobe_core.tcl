@@ -270,16 +270,18 @@ row up {
     XMDP   p    2     0.15  1   HIT   HB     VDDD  VDDD
     XMGP2  p    1     0.15  1   HB    READY  VDDA  VDDA
     XMGP1  p    1     0.15  1   HB    XH     VDDA  VDDA
+    XHAP   p    0.84  0.15  1   HA    HB     VDDA  VDDA
     XMLP2  p    0.84  0.5   1   XH    XL     VDDA  VDDA
     XMLP1  p    0.84  0.5   1   XL    XH     VDDA  VDDA
     XMBP   pl   2     0.35  1   FB    FA     VR    VR
-    XMAP   pl   4.7   1     2   FA    FO     VR    VR
+    XMAP   pl   5     1     4   VR    FO     FA    VR
 } 14.0
 
 row down {
     XMDN   n    1     0.15  1   HIT   HB     VSS   VSS
     XMGN2  n    1     0.15  1   GX    READY  VSS   VSS
     XMGN1  n    1     0.15  1   HB    XH     GX    VSS
+    XHAN   n    0.42  0.15  1   HA    HB     VSS   VSS
     XMLN2  n    4     0.15  1   XH    FA     VSS   VSS
     XMLN1  n    4     0.15  1   XL    FB     VSS   VSS
     XMBN   n    0.42  0.15  1   FB    FA     VSS   VSS
@@ -301,24 +303,28 @@ row up {
 # -----------------------------------------------------------------------------
 # Comparator
 # -----------------------------------------------------------------------------
-# Loads in halves, mirrored about the centre of the row, drains up to the
-# pair's.
+# Loads in halves, mirrored about the clamps at the centre of the row,
+# drains up to the pair's.
 row down {
     XMCB1  p    4     1     1   CB    PB     VDDA  VDDA
-    dummy  pl   2     1     1   VDDA  VDDA   VDDA  VDDA
-    XMLPa  pl   2     1     1   CP    CP     VDDA  VDDA
-    XMXNa  pl   2.2   1     1   CN    CP     VDDA  VDDA
-    XMXPa  pl   2.82  1     1   CP    CN     VDDA  VDDA
-    XMLNa  pl   2     1     1   CN    CN     VDDA  VDDA
-    XMLNb  pl   2     1     1   CN    CN     VDDA  VDDA
-    XMXPb  pl   2.82  1     1   CP    CN     VDDA  VDDA
-    XMXNb  pl   2.2   1     1   CN    CP     VDDA  VDDA
-    XMLPb  pl   2     1     1   CP    CP     VDDA  VDDA
-    dummy  pl   2     1     1   VDDA  VDDA   VDDA  VDDA
+    XKB1   pl   2.5   0.5   4   KA    KA     VDDA  VDDA
+    dummy  pl   1     0.5   1   VDDA  VDDA   VDDA  VDDA
+    XMLPa  pl   1     0.5   1   CP    CP     VDDA  VDDA
+    XMXNa  pl   1.1   0.5   1   CN    CP     VDDA  VDDA
+    XMXPa  pl   1.1   0.5   1   CP    CN     VDDA  VDDA
+    XMLNa  pl   1     0.5   1   CN    CN     VDDA  VDDA
+    XKP    pl   1.4   0.4   1   CP    KG     CN    VDDA
+    XKN    pl   1.4   0.4   1   CN    KG     CP    VDDA
+    XMLNb  pl   1     0.5   1   CN    CN     VDDA  VDDA
+    XMXPb  pl   1.1   0.5   1   CP    CN     VDDA  VDDA
+    XMXNb  pl   1.1   0.5   1   CN    CP     VDDA  VDDA
+    XMLPb  pl   1     0.5   1   CP    CP     VDDA  VDDA
+    dummy  pl   1     0.5   1   VDDA  VDDA   VDDA  VDDA
+    XKB2   pl   3.5   0.4   4   KG    KG     KA    VDDA
     XMCB2  p    4     1     1   CB    PB     VDDA  VDDA
 } 16.0
 
-# Tail, then the pair as ABBA in W=16 units.
+# Tail, then the pair as ABBA in W=4 units, drains on the middle stripe.
 row up {
     XMCT1  n    4     0.5   2   CTAIL CB     VSS   VSS
     XMCT2  n    4     0.5   2   CTAIL CB     VSS   VSS
@@ -327,12 +333,13 @@ row up {
     XMCT4  n    4     0.5   2   CTAIL CB     VSS   VSS
     XMCT5  n    4     0.5   2   CTAIL CB     VSS   VSS
     XMCT6  n    4     0.5   2   CTAIL CB     VSS   VSS
-    dummy  nl   8     1     2   VSS   VSS    VSS   VSS
-    XMCP1  nl   8     1     2   CN    OP     CTAIL VSS
-    XMCN1  nl   8     1     2   CP    ON     CTAIL VSS
-    XMCN2  nl   8     1     2   CP    ON     CTAIL VSS
-    XMCP2  nl   8     1     2   CN    OP     CTAIL VSS
-    dummy  nl   8     1     2   VSS   VSS    VSS   VSS
+    XKBS   n    2     1     1   KG    NB     VSS   VSS
+    dummy  nl   2     0.5   2   VSS   VSS    VSS   VSS
+    XMCP1  nl   2     0.5   2   CTAIL OP     CN    VSS
+    XMCN1  nl   2     0.5   2   CTAIL ON     CP    VSS
+    XMCN2  nl   2     0.5   2   CTAIL ON     CP    VSS
+    XMCP2  nl   2     0.5   2   CTAIL OP     CN    VSS
+    dummy  nl   2     0.5   2   VSS   VSS    VSS   VSS
 }
 
 # -----------------------------------------------------------------------------
@@ -357,6 +364,11 @@ row down {
     XMIN4  nl   4     0.5   4   DN    INP    TAIL  VSS
     XMRF4  nl   4     0.5   4   DP    VBL    TAIL  VSS
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
+    XHI4   n    2     1     1   HS    NB     HS4   VSS
+    XHI5   n    2     1     1   HS4   NB     HS5   VSS
+    XHI6   n    2     1     1   HS5   NB     VSS   VSS
+    XHSN   n    0.42  0.15  1   DN    HA     HS    VSS
+    XHSD   n    0.42  0.15  1   VDDA  HB     HS    VSS
     XMPN   p    4     1     1   GN    PB     VDDA  VDDA
 }
 
@@ -375,6 +387,9 @@ row up {
     XMSN3  n    2     1     1   ON    NB     VSS   VSS
     XMSP4  n    2     1     1   OP    NB     VSS   VSS
     XMSN4  n    2     1     1   ON    NB     VSS   VSS
+    XHI1   n    2     1     1   HS    NB     HS1   VSS
+    XHI2   n    2     1     1   HS1   NB     HS2   VSS
+    XHI3   n    2     1     1   HS2   NB     VSS   VSS
 }
 
 row up {
@@ -454,7 +469,7 @@ proc mim {name w l x y top bottom dir} {
     lappend keepout [list [expr {$x - 1.6}] [expr {$y - 1.6}] [expr {$x + $w + 3.46}] [expr {$y + $l + 2.0}]]
 }
 
-foreach {name field top bottom dir} {XCSP RFIELDP DP GP -1 XCSN RFIELDN DN GN 1} {
+foreach {name field top bottom dir} {XCSP RFIELDP GP DP -1 XCSN RFIELDN GN DN 1} {
     mim $name 30 30 0.5 [expr {[lindex $stripy($field) 1] - 15.2}] $top $bottom $dir
 }
 lassign $stripy(RFIELDQ) x y x2
