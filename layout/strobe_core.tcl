@@ -33,7 +33,11 @@ array set model {
 # twice against the signal.
 set first {GP DP OP CP}
 set last  {CN ON DN GN}
-array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 VR 59.25}
+array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 55.35 VR 59.25}
+
+# HB climbs from the output stage to the hysteresis switches and loads the
+# HIT driver, so its strap keeps the columns on either side free.
+set alone {HB}
 
 set rowtop  0.0       ;# top of the last row
 set lastkind {}       ;# wells at the top of the last row
@@ -263,34 +267,50 @@ proc strip {name chains {x ""}} {
 # -----------------------------------------------------------------------------
 # Output stage
 # -----------------------------------------------------------------------------
-# Room for the level shifter to VDDD and the sleep pull-up.
+# Every row takes its gates from the channel above and hands its outputs to
+# the channel below, so each stage's output meets the next stage's gates in
+# one channel and needs no strap. Room is left below for the level shifter
+# to VDDD and the sleep pull-up.
 set rowtop 10.0
 
+# HIT driver
 row up {
     XMDP   p    2     0.15  1   HIT   HB     VDDD  VDDD
-    XMGP2  p    1     0.15  1   HB    READY  VDDA  VDDA
-    XMGP1  p    1     0.15  1   HB    XH     VDDA  VDDA
-    XHAP   p    0.84  0.15  1   HA    HB     VDDA  VDDA
-    XMLP2  p    0.84  0.5   1   XH    XL     VDDA  VDDA
-    XMLP1  p    0.84  0.5   1   XL    XH     VDDA  VDDA
-    XMBP   pl   2     0.35  1   FB    FA     VR    VR
-    XMAP   pl   5     1     4   VR    FO     FA    VR
-} 14.0
-
-row down {
     XMDN   n    1     0.15  1   HIT   HB     VSS   VSS
-    XMGN2  n    1     0.15  1   GX    READY  VSS   VSS
+} 45.0
+
+# READY gate
+row up {
+    XMGP1  p    1     0.15  1   HB    XH     VDDA  VDDA
+    XMGP2  p    1     0.15  1   HB    READY  VDDA  VDDA
     XMGN1  n    1     0.15  1   HB    XH     GX    VSS
-    XHAN   n    0.42  0.15  1   HA    HB     VSS   VSS
-    XMLN2  n    4     0.15  1   XH    FA     VSS   VSS
+    XMGN2  n    1     0.15  1   GX    READY  VSS   VSS
+} 43.0
+
+# Level restorer
+row up {
+    XMLP1  p    0.84  0.5   1   XL    XH     VDDA  VDDA
+    XMLP2  p    0.84  0.5   1   XH    XL     VDDA  VDDA
     XMLN1  n    4     0.15  1   XL    FB     VSS   VSS
+} 41.0
+
+# Second stage
+row up {
+    XMBP   pl   2     0.35  1   FB    FA     VR    VR
     XMBN   n    0.42  0.15  1   FB    FA     VSS   VSS
+    XMLN2  n    4     0.15  1   XH    FA     VSS   VSS
+} 40.0
+
+# First stage
+row up {
+    XMAP   pl   5     1     4   VR    FO     FA    VR
     XMAN1  n    2     1     1   FA    NB     VSS   VSS
     XMAN2  n    2     1     1   FA    NB     VSS   VSS
     XMAN3  n    2     1     1   FA    NB     VSS   VSS
     XMAN4  n    2     1     1   FA    NB     VSS   VSS
-} 14.0
+} 33.0
 
+# Follower and replica
 row up {
     XMFS1  n    2     1     1   FO    NB     VSS   VSS
     XMFS2  n    2     1     1   FO    NB     VSS   VSS
@@ -298,7 +318,7 @@ row up {
     XMR    nlw  4     0.25  2   VDDA  VDDA   VR    VR
     XMRS1  n    2     1     1   VR    NB     VSS   VSS
     XMRS2  n    2     1     1   VR    NB     VSS   VSS
-} 14.0
+} 28.0
 
 # -----------------------------------------------------------------------------
 # Comparator
@@ -369,6 +389,8 @@ row down {
     XHI6   n    2     1     1   HS5   NB     VSS   VSS
     XHSN   n    0.42  0.15  1   DN    HA     HS    VSS
     XHSD   n    0.42  0.15  1   VDDA  HB     HS    VSS
+    XHAN   n    0.42  0.15  1   HA    HB     VSS   VSS
+    XHAP   p    0.84  0.15  1   HA    HB     VDDA  VDDA
     XMPN   p    4     1     1   GN    PB     VDDA  VDDA
 }
 
@@ -574,6 +596,9 @@ foreach span [lsort -real -decreasing -index 0 $spans] {
     }
     if {$best eq {}} {error "no strap column for $net"}
     lappend taken [list $best $y1 $y2]
+    if {$net in $alone} {
+        lappend taken [list [expr {$best - $strap}] $y1 $y2] [list [expr {$best + $strap}] $y1 $y2]
+    }
     set riser($net) $best
     rect m3 [expr {$best - 0.15}] [expr {$y1 - 0.2}] [expr {$best + 0.15}] [expr {$y2 + 0.2}]
 }
