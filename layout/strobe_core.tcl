@@ -35,9 +35,10 @@ set first {GP DP OP CP}
 set last  {CN ON DN GN}
 array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 55.35 VR 59.25}
 
-# HB climbs from the output stage to the hysteresis switches and loads the
-# HIT driver, so its strap keeps the columns on either side free.
-set alone {HB}
+# The straps of these nets keep the columns on either side free. HB loads
+# the HIT driver all the way up to the hysteresis switches, and CP and CN
+# would couple across neighbouring straps.
+set alone {HB CP CN}
 
 set rowtop  0.0       ;# top of the last row
 set lastkind {}       ;# wells at the top of the last row
@@ -95,14 +96,16 @@ proc rank {a b} {
     return [string compare $a $b]
 }
 
-# Channel under a new row; tracks are placed once every pin is known. Deep
-# n-well must keep 4.5 um from any other n-well, so that pair of rows gets a
-# taller channel.
+# Channel under a new row; tracks are placed once every pin is known. A net
+# on both sides normally shares one track, and the spare 0.4 um and the
+# margins leave room for one that cannot. Deep n-well must keep 4.5 um from
+# any other n-well, so that pair of rows gets a taller channel.
 proc newrow {downnets height kind} {
     global rowtop lastkind channel upnets chan pitch margin
     set up   [lsort -unique $upnets]
     set down [lsort -unique $downnets]
-    set gap  [expr {2 * $margin + 0.4 + $pitch * ([llength $up] + [llength $down])}]
+    set nets [lsort -unique [concat $up $down]]
+    set gap  [expr {2 * $margin + 0.4 + $pitch * [llength $nets]}]
     if {[lsort [concat $kind $lastkind]] eq "dnw nw"} {set gap [expr {max($gap, 4.3)}]}
     set base [expr {$rowtop + $gap}]
     set chan($channel) [list $rowtop $base $up $down]
@@ -124,7 +127,10 @@ proc place {name device x y args} {
 # Transistor row
 # -----------------------------------------------------------------------------
 # One line a device: name, type, finger width, length, fingers, then the
-# drain, gate, source and body nets. A name of "dummy" draws a dummy.
+# drain, gate, source and body nets. A name of "dummy" draws a dummy. With
+# an even finger count the source stripes lie inside, so a fast node is
+# listed as the source, which halves its diffusion. Repeated sink units on a
+# fast node are drawn as the fingers of one device for the same reason.
 # Neighbours with the same well and body share their guard ring sides; nlw
 # devices sit in one deep n-well, each in its own p-well.
 proc row {gates table {x ""}} {
@@ -304,16 +310,12 @@ row up {
 # First stage
 row up {
     XMAP   pl   5     1     4   VR    FO     FA    VR
-    XMAN1  n    2     1     1   FA    NB     VSS   VSS
-    XMAN2  n    2     1     1   FA    NB     VSS   VSS
-    XMAN3  n    2     1     1   FA    NB     VSS   VSS
-    XMAN4  n    2     1     1   FA    NB     VSS   VSS
+    XMAN   n    2     1     4   VSS   NB     FA    VSS
 } 33.0
 
 # Follower and replica
 row up {
-    XMFS1  n    2     1     1   FO    NB     VSS   VSS
-    XMFS2  n    2     1     1   FO    NB     VSS   VSS
+    XMFS   n    2     1     2   FO    NB     VSS   VSS
     XMF    nlw  4     0.25  2   VDDA  CP     FO    FO
     XMR    nlw  4     0.25  2   VDDA  VDDA   VR    VR
     XMRS1  n    2     1     1   VR    NB     VSS   VSS
@@ -326,8 +328,8 @@ row up {
 # Loads in halves, mirrored about the clamps at the centre of the row,
 # drains up to the pair's.
 row down {
-    XMCB1  p    4     1     1   CB    PB     VDDA  VDDA
-    XKB1   pl   2.5   0.5   4   KA    KA     VDDA  VDDA
+    XMCB1  p    2     1     2   VDDA  PB     CB    VDDA
+    XKB1   pl   2     0.5   5   KA    KA     VDDA  VDDA
     dummy  pl   1     0.5   1   VDDA  VDDA   VDDA  VDDA
     XMLPa  pl   1     0.5   1   CP    CP     VDDA  VDDA
     XMXNa  pl   1.1   0.5   1   CN    CP     VDDA  VDDA
@@ -340,8 +342,8 @@ row down {
     XMXNb  pl   1.1   0.5   1   CN    CP     VDDA  VDDA
     XMLPb  pl   1     0.5   1   CP    CP     VDDA  VDDA
     dummy  pl   1     0.5   1   VDDA  VDDA   VDDA  VDDA
-    XKB2   pl   3.5   0.4   4   KG    KG     KA    VDDA
-    XMCB2  p    4     1     1   CB    PB     VDDA  VDDA
+    XKB2   pl   2     0.4   7   KG    KG     KA    VDDA
+    XMCB2  p    2     1     2   VDDA  PB     CB    VDDA
 } 16.0
 
 # Tail, then the pair as ABBA in W=4 units, drains on the middle stripe.
@@ -360,7 +362,7 @@ row up {
     XMCN2  nl   2     0.5   2   CTAIL ON     CP    VSS
     XMCP2  nl   2     0.5   2   CTAIL OP     CN    VSS
     dummy  nl   2     0.5   2   VSS   VSS    VSS   VSS
-}
+} 6.5
 
 # -----------------------------------------------------------------------------
 # Preamplifier
@@ -384,14 +386,14 @@ row down {
     XMIN4  nl   4     0.5   4   DN    INP    TAIL  VSS
     XMRF4  nl   4     0.5   4   DP    VBL    TAIL  VSS
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
+    XMPN   p    4     1     1   GN    PB     VDDA  VDDA
+    XHAP   p    0.84  0.15  1   HA    HB     VDDA  VDDA
+    XHAN   n    0.42  0.15  1   HA    HB     VSS   VSS
+    XHSD   n    0.42  0.15  1   VDDA  HB     HS    VSS
+    XHSN   n    0.42  0.15  1   DN    HA     HS    VSS
     XHI4   n    2     1     1   HS    NB     HS4   VSS
     XHI5   n    2     1     1   HS4   NB     HS5   VSS
     XHI6   n    2     1     1   HS5   NB     VSS   VSS
-    XHSN   n    0.42  0.15  1   DN    HA     HS    VSS
-    XHSD   n    0.42  0.15  1   VDDA  HB     HS    VSS
-    XHAN   n    0.42  0.15  1   HA    HB     VSS   VSS
-    XHAP   p    0.84  0.15  1   HA    HB     VDDA  VDDA
-    XMPN   p    4     1     1   GN    PB     VDDA  VDDA
 }
 
 row up {
@@ -542,6 +544,11 @@ foreach c [array names chan] {
         set track($c,d,$net) $y
         set y [expr {$y - $pitch}]
     }
+    foreach net $up {
+        if {[info exists track($c,u,$net)] && $track($c,u,$net) > $y + $pitch / 2} {
+            error "channel $c is one track short"
+        }
+    }
 }
 
 foreach p $pins {
@@ -584,9 +591,10 @@ foreach span [lsort -real -decreasing -index 0 $spans] {
     for {set x 0.75} {$x <= $width} {set x [expr {$x + $strap}]} {
         if {[info exists xmin($net)] && $x < $xmin($net)} continue
         set free 1
+        set reach [expr {$net in $alone ? 1.01 * $strap : 0.01}]
         foreach t $taken {
             lassign $t tx ty1 ty2
-            if {abs($tx - $x) < 0.01 && $ty1 < $y2 + 1.0 && $ty2 > $y1 - 1.0} {set free 0}
+            if {abs($tx - $x) < $reach && $ty1 < $y2 + 1.0 && $ty2 > $y1 - 1.0} {set free 0}
         }
         foreach k $keepout {
             lassign $k kx1 ky1 kx2 ky2
