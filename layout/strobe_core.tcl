@@ -315,7 +315,7 @@ row up {
 
 # Follower and replica
 row up {
-    XMFS   n    2     1     2   FO    NB     VSS   VSS
+    XMFS   n    2     1     2   VSS   NB     FO    VSS
     XMF    nlw  4     0.25  2   VDDA  CP     FO    FO
     XMR    nlw  4     0.25  2   VDDA  VDDA   VR    VR
     XMRS1  n    2     1     1   VR    NB     VSS   VSS
