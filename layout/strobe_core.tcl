@@ -33,7 +33,7 @@ array set model {
 # twice against the signal.
 set first {GP DP OP CP}
 set last  {CN ON DN GN}
-array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 55.35 VR 59.25}
+array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 47.65 VR 59.25}
 
 # The straps of these nets keep the columns on either side free. HB loads
 # the HIT driver all the way up to the hysteresis switches, and CP and CN
@@ -283,29 +283,31 @@ set rowtop 10.0
 row up {
     XMDP   p    2     0.15  1   HIT   HB     VDDD  VDDD
     XMDN   n    1     0.15  1   HIT   HB     VSS   VSS
-} 45.0
+} 40.0
 
 # READY gate
 row up {
-    XMGP1  p    1     0.15  1   HB    XH     VDDA  VDDA
     XMGP2  p    1     0.15  1   HB    READY  VDDA  VDDA
+    XMGP1  p    1     0.15  1   HB    XH     VDDA  VDDA
     XMGN1  n    1     0.15  1   HB    XH     GX    VSS
     XMGN2  n    1     0.15  1   GX    READY  VSS   VSS
-} 43.0
+} 39.4
 
 # Level restorer
 row up {
-    XMLP1  p    0.84  0.5   1   XL    XH     VDDA  VDDA
+    XMLN1a n    2     0.15  1   XL    FB     VSS   VSS
+    XMLN1b n    2     0.15  1   XL    FB     VSS   VSS
     XMLP2  p    0.84  0.5   1   XH    XL     VDDA  VDDA
-    XMLN1  n    4     0.15  1   XL    FB     VSS   VSS
-} 41.0
+    XMLP1  p    0.84  0.5   1   XL    XH     VDDA  VDDA
+} 36.0
 
 # Second stage
 row up {
     XMBP   pl   2     0.35  1   FB    FA     VR    VR
     XMBN   n    0.42  0.15  1   FB    FA     VSS   VSS
-    XMLN2  n    4     0.15  1   XH    FA     VSS   VSS
-} 40.0
+    XMLN2a n    2     0.15  1   XH    FA     VSS   VSS
+    XMLN2b n    2     0.15  1   XH    FA     VSS   VSS
+} 36.0
 
 # First stage
 row up {
