@@ -33,7 +33,7 @@ array set model {
 # twice against the signal.
 set first {GP DP OP CP}
 set last  {CN ON DN GN}
-array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 47.65 VR 59.25}
+array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 47.65 VR 39.95}
 
 # The straps of these nets keep the columns on either side free. HB loads
 # the HIT driver all the way up to the hysteresis switches, and CP and CN
@@ -308,6 +308,7 @@ row up {
     XMLN2a n    2     0.15  1   XH    FA     VSS   VSS
     XMLN2b n    2     0.15  1   XH    FA     VSS   VSS
 } 36.0
+set vrstages $rowtop
 
 # First stage
 row up {
@@ -431,7 +432,7 @@ row up {
 }
 
 # The reference side's shift network under XCSP, then the idle drains and
-# the degeneration under XCR.
+# the degeneration.
 strip RFIELDP {
     2   VSS   VSS   b
     1   VDDA  DP    b
@@ -498,8 +499,7 @@ proc mim {name w l x y top bottom dir} {
 foreach {name field top bottom dir} {XCSP RFIELDP GP DP -1 XCSN RFIELDN GN DN 1} {
     mim $name 30 30 0.5 [expr {[lindex $stripy($field) 1] - 15.2}] $top $bottom $dir
 }
-lassign $stripy(RFIELDQ) x y x2
-mim XCR 8 8 [expr {$x2 - 12.0}] [expr {$y - 4.2}] VR VSS -1
+mim XCR 8 8 2.0 [expr {$vrstages - 4.0}] VR VSS -1
 
 # -----------------------------------------------------------------------------
 # Straps
