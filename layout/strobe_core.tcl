@@ -382,14 +382,14 @@ strip RFIELDN {
 # common-centroid array of two rows around the followers.
 row down {
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
-    XMRF3  nl   4     0.5   4   DP    VBL    TAIL  VSS
-    XMIN3  nl   4     0.5   4   DN    INP    TAIL  VSS
-    XMDM   nl   4     0.5   4   GN    VMID   GDA   VSS
-    XMTB   nl   4     0.5   4   GTD   VBL    GTS   VSS
-    XMIN4  nl   4     0.5   4   DN    INP    TAIL  VSS
-    XMRF4  nl   4     0.5   4   DP    VBL    TAIL  VSS
+    XMRF3  nl   4     0.5   4   TAIL  VBL    DP    VSS
+    XMIN3  nl   4     0.5   4   TAIL  INP    DN    VSS
+    XMDM   nl   4     0.5   4   GDA   VMID   GN    VSS
+    XMTB   nl   4     0.5   4   GTS   VBL    GTD   VSS
+    XMIN4  nl   4     0.5   4   TAIL  INP    DN    VSS
+    XMRF4  nl   4     0.5   4   TAIL  VBL    DP    VSS
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
-    XMPN   p    4     1     1   GN    PB     VDDA  VDDA
+    XMPN   p    2     1     2   VDDA  PB     GN    VDDA
     XHAP   p    0.84  0.15  1   HA    HB     VDDA  VDDA
     XHAN   n    0.42  0.15  1   HA    HB     VSS   VSS
     XHSD   n    0.42  0.15  1   VDDA  HB     HS    VSS
@@ -421,14 +421,14 @@ row up {
 
 row up {
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
-    XMIN1  nl   4     0.5   4   DN    INP    TAIL  VSS
-    XMRF1  nl   4     0.5   4   DP    VBL    TAIL  VSS
-    XMTH   nl   4     0.5   4   GP    VTHR   GTS   VSS
-    XMDD   nl   4     0.5   4   GDD   VDAC   GDB   VSS
-    XMRF2  nl   4     0.5   4   DP    VBL    TAIL  VSS
-    XMIN2  nl   4     0.5   4   DN    INP    TAIL  VSS
+    XMIN1  nl   4     0.5   4   TAIL  INP    DN    VSS
+    XMRF1  nl   4     0.5   4   TAIL  VBL    DP    VSS
+    XMTH   nl   4     0.5   4   GTS   VTHR   GP    VSS
+    XMDD   nl   4     0.5   4   GDB   VDAC   GDD   VSS
+    XMRF2  nl   4     0.5   4   TAIL  VBL    DP    VSS
+    XMIN2  nl   4     0.5   4   TAIL  INP    DN    VSS
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
-    XMPP   p    4     1     1   GP    PB     VDDA  VDDA
+    XMPP   p    2     1     2   VDDA  PB     GP    VDDA
 }
 
 # The reference side's shift network under XCSP, then the idle drains and
