@@ -109,31 +109,46 @@ Magic 8.3, and the plot a Python with the klayout module (`PYTHON_EXE`).
 
 Devices are placed in rows from the bottom up: the output stage above a 10 um
 band kept free for its level shifter and sleep pull-up, then the comparator,
-then the preamplifier. The input pair, GT and GD form one common-centroid
-array of the lvt unit with dummies, in two rows on either side of the
-followers, which sit in their own p-wells over deep n-well. Every
-res_high_po segment of the preamplifier is the RL unit. XCSP and XCSN lie
-over their own side's RL and RS, and XCR over the strip of the idle-drain and
-degeneration resistors. The comparator and the output stage are tables of
-one line a device, so a device is added or resized by editing its row.
+then the preamplifier. Each row of the output stage takes its gates from the
+channel above it and hands its outputs to the channel below, so every stage
+meets the next in one channel and only the restorer's latch nodes cross a
+row. XCR lies beside the stages that run on VR.
+
+The comparator's loads are split in halves and mirrored about the swing
+clamps at the centre of their row, with the clamp bias at the row's ends, and
+the pair lies above them as an ABBA array. The input pair, GT and GD form one
+common-centroid array of the lvt unit with dummies, in two rows on either
+side of the followers, which sit in their own p-wells over deep n-well. The
+hysteresis switches and the inverter that makes HA share a row with the input
+side's drains, and HB climbs to them on a strap whose neighbouring columns
+are kept free. Every res_high_po segment of the preamplifier is the RL unit,
+and XCSP and XCSN lie over their own side's RL and RS, with the bottom plate
+on DP and DN.
+
+A fast node takes the inner stripes of a multi-finger device, and repeated
+sink units on a fast node are drawn as the fingers of one device. The
+comparator and the output stage are tables of one line a device, so a device
+is added or resized by editing its row.
 
 The size of the drawn core is given below.
 
 | Figure | Value |
 |--------|-------|
-| Width | 59.1 um |
-| Height | 178.7 um |
-| Area | 10,563 um2 |
+| Width | 57.7 um |
+| Height | 181.7 um |
+| Area | 10,488 um2 |
 
 `signoff/strobe_core.toml` checks the core's DRC and LVS and its delay at the
 20 mV setting after extraction, with the mux, bias cell and DAC simulated as
 schematics. The delay on the extracted core is given below against the 8 ns
-limit. Entry 15 of `doc/failures.rst` traces the difference from the
-schematic.
+limit, with the schematic's for comparison. At ss_cold and the 50 mV setting
+the extracted core takes 6.60 ns and the schematic 3.85 ns. Entries 15 and 16
+of `doc/failures.rst` trace the difference.
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |--------|----|---------|--------|--------|
-| Delay at 20 mV, extracted core | 10.2 ns | 12.6 ns | 12.0 ns | 8.6 ns |
+| Delay at 20 mV, extracted core | 5.55 ns | 6.47 ns | 6.87 ns | 4.96 ns |
+| Delay at 20 mV, schematic | 3.39 ns | 3.92 ns | 4.12 ns | 3.26 ns |
 
 ## Required tools
 
