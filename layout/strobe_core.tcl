@@ -33,6 +33,8 @@ array set model {
 # twice against the signal.
 set first {GP DP OP CP}
 set last  {CN ON DN GN}
+
+# Nets with a strap column of their own
 array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 47.65 VR 39.95}
 
 # The straps of these nets keep the columns on either side free. HB loads
@@ -379,7 +381,9 @@ strip RFIELDN {
 } 8.0
 
 # Input pair, GT and GD: one lvt unit (W=16 as four fingers of 4) in a
-# common-centroid array of two rows around the followers.
+# common-centroid array of two rows around the followers. The hysteresis
+# switches and the HA inverter sit beside the array, where XHSN meets DN in
+# the channel above; only HB comes up from the output stage.
 row down {
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
     XMRF3  nl   4     0.5   4   TAIL  VBL    DP    VSS
@@ -475,7 +479,7 @@ row up {
 newrow {} 0 {}
 
 # -----------------------------------------------------------------------------
-# MIM capacitors over the resistor field
+# MIM capacitors
 # -----------------------------------------------------------------------------
 # Each plate is brought out on a metal4 bar to its net's strap; the bottom
 # plate through the generator's metal4 strip on the right edge. Bars run
@@ -496,9 +500,12 @@ proc mim {name w l x y top bottom dir} {
     lappend keepout [list [expr {$x - 1.6}] [expr {$y - 1.6}] [expr {$x + $w + 3.46}] [expr {$y + $l + 2.0}]]
 }
 
+# Shift capacitors over their own side's RL and RS
 foreach {name field top bottom dir} {XCSP RFIELDP GP DP -1 XCSN RFIELDN GN DN 1} {
     mim $name 30 30 0.5 [expr {[lindex $stripy($field) 1] - 15.2}] $top $bottom $dir
 }
+
+# XCR beside the stages on VR
 mim XCR 8 8 2.0 [expr {$vrstages - 4.0}] VR VSS -1
 
 # -----------------------------------------------------------------------------
