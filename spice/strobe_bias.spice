@@ -12,7 +12,7 @@
 XEN1N en_n  EN    VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, one input load
 XEN1P en_n  EN    VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ twice the nfet for a mid-rail trip
 XEN2N en_b  en_n  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ drives the release switches
-XEN2P en_b  en_n  VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ twice the nfet
+XEN2P en_b  en_n  VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.5  L=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ L=0.25: at 0.15 um it leaks 82 nA in sleep at ff, 85 C
 XEN3N ENB   en_b  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ a few fF of switch gates outside
 XEN3P ENB   en_b  VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ twice the nfet
 
@@ -96,7 +96,7 @@ XTMC ramp    VSS     sky130_fd_pr__cap_mim_m3_1 W=19 L=19.5                     
 XTI1N trip1  ramp    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ long, limits the crossing current
 XTI1P trip1  ramp    VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ trip near VDDA/2
 XTI2N trip2  trip1   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, sharpens the edge
-XTI2P trip2  trip1   VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
+XTI2P trip2  trip1   VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.26 L=0.25 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ L=0.25 as XEN2P, 37 nA at 0.15 um
 XTI3N trip3  trip2   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XTI3P trip3  trip2   VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 
