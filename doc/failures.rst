@@ -128,3 +128,12 @@ INP when TEST changed at the baseline, enough to fire HIT at any setting. The
 switches were cut to pfet_01v8_lvt W=22 L=0.35 and nfet_01v8_lvt W=4 L=0.15,
 each gate got its own RC-slowed line, and the paths switch make-before-break.
 The glitch is now under 0.7 mV at every corner.
+
+15. Bias cell inverter leakage at ff_hot
+========================================
+
+XEN2P and XTI2P are off through sleep with their drains at VSS, and at
+L=0.15 they leaked 82 and 37 nA at ff, 85 C, most of the bias cell's sleep
+current. Both now use L=0.25, widened by half so that each inverter still
+trips near 0.8 V at tt. The cell's sleep current at ff_hot fell from 0.131 to
+0.012 uA.
