@@ -137,3 +137,25 @@ L=0.15 they leaked 82 and 37 nA at ff, 85 C, most of the bias cell's sleep
 current. Both now use L=0.25, widened by half so that each inverter still
 trips near 0.8 V at tt. The cell's sleep current at ff_hot fell from 0.131 to
 0.012 uA.
+
+16. Bias lines overshot after wake and after supply steps
+=========================================================
+
+The bias_loops bench found the PB unit current at 1.75 to 2.05 times its
+settled value after EN rose, and NB at 1.2 to 1.7 times. The start-up kick
+was released by the filtered NB line, so it held 15 uA on the core until the
+1 pF line had charged, and the core ran far above its operating point in the
+meantime. The loops themselves did not ring, and at tt both currents fell
+back to their settled values without crossing them. XSU3 now watches the core
+node, so the kick lets go as soon as the core conducts, and the overshoot is
+under 0.03 % at every corner.
+
+A 100 mV step on VDDA in 1 ns moved the PB unit current by 14.6 to 22.7 %.
+PB followed only about 80 % of the step because a large share of its
+capacitance (wire and gate overlap) goes to ground. XCFP went from W=4 L=3 to
+W=12 L=10 (0.75 pF) and XRFP from 105 to 41 kOhm, which keeps the line's time
+constant near 40 ns. The largest excursion is now 7.9 % (ss_cold).
+
+Both changes slow the wake. READY rises 0.70 to 0.89 us after EN instead of
+0.62 to 0.81 us, the bias start-up figure at its worst corner rose from 0.40
+to 0.52 us, and the wake figure at ss_hot from 0.80 to 0.87 us.

@@ -30,12 +30,13 @@ XRS  degen   VSS     VSS       sky130_fd_pr__res_high_po_0p35 L=13.7            
 * Core start-up
 * -----------------------------------------------------------------------------
 
-* The kick watches the filtered NB line, not the core node, so it holds until the 1 pF line
-* is charged; once NB is up the pull-up draws about 0.2 uA
+* XSU3 watches the core node, so the kick lets go as soon as the core conducts. A kick
+* released by the filtered NB line holds 15 uA on the core until the 1 pF line is charged,
+* and the PB units then run at twice their current. Once NB is up the pull-up draws 0.2 uA.
 XSU1 kick_up  en_n VDDA     VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ enable gate
 XSU2 kick_mid NB   kick_up  VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ weak pull-up, two in series
 XSU6 kick     NB   kick_mid VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ L=20 has no valid ss bin
-XSU3 kick     NB   VSS      VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ wins once NB passes about 0.55 V
+XSU3 kick     nb_core VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ wins once nb_core passes about 0.55 V
 XSU4 kick     en_n VSS      VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the kick off in sleep
 XSU5 pb_core  kick VSS      VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ about 15 uA into the core pfets
 
@@ -65,9 +66,11 @@ XMRC pr_core ctat_n  VSS  VSS  sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 p
 * -----------------------------------------------------------------------------
 
 XRFN nb_core NB   VSS  sky130_fd_pr__res_high_po_0p35 L=24                                          $ 25 kohm into 1.1 pF of mirror gates, 27 ns
-* PB's capacitor stays small: PB sits on the core's loop node and a large one slows the core
-XRFP pb_core PB   VSS  sky130_fd_pr__res_high_po_0p35 L=105                                         $ 105 kohm into 0.35 pF, 37 ns
-XCFP VDDA    PB   VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=3 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 0.1 pF, inverted at Vsg 1.2 V
+* Most of PB's capacitance goes to VDDA, so the line follows a fast supply step instead of
+* turning its units on harder. The resistor stays low because PB hangs on the core's loop
+* node, where a long time constant slows the start-up.
+XRFP pb_core PB   VSS  sky130_fd_pr__res_high_po_0p35 L=40                                          $ 41 kohm into 1.0 pF, 41 ns
+XCFP VDDA    PB   VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=10 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ 0.75 pF at Vsg 1.2 V
 XRFR pr_core PR   VSS  sky130_fd_pr__res_high_po_0p35 L=56                                          $ 57 kohm into 0.75 pF, 43 ns
 XCFR VDDA    PR   VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ 0.66 pF, inverted at Vsg 1.2 V
 
