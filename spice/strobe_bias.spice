@@ -12,7 +12,7 @@
 XEN1N en_n  EN    VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, one input load
 XEN1P en_n  EN    VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ twice the nfet for a mid-rail trip
 XEN2N en_b  en_n  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ drives the release switches
-XEN2P en_b  en_n  VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ twice the nfet
+XEN2P en_b  en_n  VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.5  L=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ L=0.25: at 0.15 um it leaks 82 nA in sleep at ff, 85 C
 XEN3N ENB   en_b  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ a few fF of switch gates outside
 XEN3P ENB   en_b  VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ twice the nfet
 
@@ -30,12 +30,13 @@ XRS  degen   VSS     VSS       sky130_fd_pr__res_high_po_0p35 L=13.7            
 * Core start-up
 * -----------------------------------------------------------------------------
 
-* The kick watches the filtered NB line, not the core node, so it holds until the 1 pF line
-* is charged; once NB is up the pull-up draws about 0.2 uA
+* XSU3 watches the core node, so the kick lets go as soon as the core conducts. A kick
+* released by the filtered NB line holds 15 uA on the core until the 1 pF line is charged,
+* and the PB units then run at twice their current. Once NB is up the pull-up draws 0.2 uA.
 XSU1 kick_up  en_n VDDA     VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ enable gate
 XSU2 kick_mid NB   kick_up  VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ weak pull-up, two in series
 XSU6 kick     NB   kick_mid VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ L=20 has no valid ss bin
-XSU3 kick     NB   VSS      VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ wins once NB passes about 0.55 V
+XSU3 kick     nb_core VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ wins once nb_core passes about 0.55 V
 XSU4 kick     en_n VSS      VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the kick off in sleep
 XSU5 pb_core  kick VSS      VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ about 15 uA into the core pfets
 
@@ -65,9 +66,11 @@ XMRC pr_core ctat_n  VSS  VSS  sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 p
 * -----------------------------------------------------------------------------
 
 XRFN nb_core NB   VSS  sky130_fd_pr__res_high_po_0p35 L=24                                          $ 25 kohm into 1.1 pF of mirror gates, 27 ns
-* PB's capacitor stays small: PB sits on the core's loop node and a large one slows the core
-XRFP pb_core PB   VSS  sky130_fd_pr__res_high_po_0p35 L=105                                         $ 105 kohm into 0.35 pF, 37 ns
-XCFP VDDA    PB   VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=3 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 0.1 pF, inverted at Vsg 1.2 V
+* Most of PB's capacitance goes to VDDA, so the line follows a fast supply step instead of
+* turning its units on harder. The resistor stays low because PB hangs on the core's loop
+* node, where a long time constant slows the start-up.
+XRFP pb_core PB   VSS  sky130_fd_pr__res_high_po_0p35 L=40                                          $ 41 kohm into 1.0 pF, 41 ns
+XCFP VDDA    PB   VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=10 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ 0.75 pF at Vsg 1.2 V
 XRFR pr_core PR   VSS  sky130_fd_pr__res_high_po_0p35 L=56                                          $ 57 kohm into 0.75 pF, 43 ns
 XCFR VDDA    PR   VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ 0.66 pF, inverted at Vsg 1.2 V
 
@@ -96,7 +99,7 @@ XTMC ramp    VSS     sky130_fd_pr__cap_mim_m3_1 W=19 L=19.5                     
 XTI1N trip1  ramp    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ long, limits the crossing current
 XTI1P trip1  ramp    VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ trip near VDDA/2
 XTI2N trip2  trip1   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, sharpens the edge
-XTI2P trip2  trip1   VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
+XTI2P trip2  trip1   VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.26 L=0.25 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ L=0.25 as XEN2P, 37 nA at 0.15 um
 XTI3N trip3  trip2   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XTI3P trip3  trip2   VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 
