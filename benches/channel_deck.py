@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CODES = 64
 MID_CODE = 32
 NOMINAL_STEP_MV = 1.17
-SPAN_MV = 1.5
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # A failed measure is handled by the caller, which sees its value missing.
 FAILURES = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: measure)|simulation\(s\) aborted|Timestep too small|Transient op", re.M)
@@ -48,45 +47,45 @@ def trim_bits(code, vdd):
     return "\n".join(f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5, -1, -1))
 
 
-def balance_lines(name, input_mv):
-    """Puts IN at input_mv above the baseline, runs an .op, and prints OP - ON as d_NAME."""
-    return [f"alter vin dc = {1.0 + input_mv / 1000:.7f}", "op", f"let d_{name} = v(xch.xcore.op) - v(xch.xcore.on)", f"print d_{name}"]
-
-
 # -----------------------------------------------------------------------------
-# Balance points
+# Rising trips of trim codes
 # -----------------------------------------------------------------------------
-# A code's balance point is the input at which OP equals ON. It is
-# interpolated between two .op points placed SPAN_MV either side of where the
-# nominal step puts it, counted from centre_mv at the mid code.
+# The hysteresis current makes the channel bistable near its trip, so the
+# input at which OP equals ON depends on the state an .op happens to find.
+# Each code's threshold is therefore its rising trip on a ramp of 20 mV/us,
+# placed by shift_mv, which moves the ramp's centre away from the setting.
 
-def expected_mv(code, centre_mv):
-    return centre_mv + (code - MID_CODE) * NOMINAL_STEP_MV
-
-
-def balance_points(code, centre_mv):
-    point = expected_mv(code, centre_mv)
-    return [(f"{side}_{code}", point + offset) for side, offset in (("a", -SPAN_MV), ("b", SPAN_MV))]
+WINDOW_SPAN_MV = 6.0
 
 
-def balance_control(codes, centre_mv, vdd):
-    """Control lines that print OP - ON at both points of every code."""
-    lines = []
-    for code in codes:
-        lines.append(trim_bits(code, vdd))
-        for name, point in balance_points(code, centre_mv):
-            lines += balance_lines(name, point)
+def ramp_trip_lines(name, shift, span, code, vdd):
+    """Control lines for one code's rising trip, NAME, from a ramp centred
+    shift mV (a number or a $variable) off the setting, span mV either side.
+    The trim bits are set after reset, which would undo them."""
+    return [f"alterparam shift_mv = {shift}", f"alterparam span_mv = {span:g}", "reset", trim_bits(code, vdd),
+            f"tran 2n {0.25 + span / 10:g}u", f"meas tran {name} find v(in) when v(hit)=v(halfd) rise=1 from=0.21u",
+            f"set {name} = \"$&{name}\""]
+
+
+def code_trip_lines(codes, start_code, start_mv, setting, vdd, step_mv, start_span_mv=20):
+    """Rising trips of codes, walking outward from start_code, whose trip is
+    looked for over start_mv +/- start_span_mv. Each other code's ramp is
+    centred one nominal step from its neighbour's trip."""
+    lines = ramp_trip_lines(f"trip_{start_code}", f"{start_mv - setting:g}", start_span_mv, start_code, vdd)
+    for direction in (-1, 1):
+        previous, code = start_code, start_code + direction
+        while code in codes:
+            name = f"trip_{code}"
+            lines += [f"let shift_{code} = ($trip_{previous} - 1.0)*1000 + {direction * step_mv - setting:g}",
+                      f"set shift_{code} = \"$&shift_{code}\"",
+                      *ramp_trip_lines(name, f"$shift_{code}", WINDOW_SPAN_MV, code, vdd)]
+            previous, code = code, code + direction
     return lines
 
 
-def balance(values, codes, centre_mv):
-    """{code: balance point in mV} for every code whose two values were printed."""
-    found = {}
-    for code in codes:
-        (name_a, point_a), (name_b, point_b) = balance_points(code, centre_mv)
-        if f"d_{name_a}" in values and f"d_{name_b}" in values:
-            found[code] = crossing((point_a, values[f"d_{name_a}"]), (point_b, values[f"d_{name_b}"]))
-    return found
+def code_trips(values, codes):
+    """{code: rising trip in mV above the baseline} for every code measured."""
+    return {code: (values[f"trip_{code}"] - 1.0) * 1000 for code in codes if f"trip_{code}" in values}
 
 
 # -----------------------------------------------------------------------------
@@ -97,22 +96,23 @@ SAVE = "save v(in) v(hit) v(halfd) v(halfa) v(sin) v(stp) v(vthrs) v(vbls) v(tes
 
 
 def sources(setting, code, span):
-    """Fixture sources: a ramp of 20 mV/us from span below the setting to span
-    above it and back; an .op
+    """Fixture sources: a ramp of 20 mV/us from span below the setting (moved
+    by shift_mv) to span above it and back; an .op
     sees IN at the baseline. With mode set to 1 by alterparam they give instead
     a wake at 0.5 us with IN at the baseline and two pulses of twice the
     setting at 2.5 and 3.5 us."""
     return f""".param threshold_mv={setting:g}
 .param code={code}
 .param span_mv={span:g}
+.param shift_mv=0
 .param mode=0
 VTHRS  VTHRS 0 {{1.0 + threshold_mv*1m}}
 VEN    ENS   0 PWL(0 {{vdd*(1-mode)}} 0.5u {{vdd*(1-mode)}} 0.501u {{vdd}})
 VTEST  TESTS 0 0
 VTP    STP   0 1.0
-VIN    SRAMP 0 dc 1.0 PWL(0 {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}} 0.2u {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}}
-+                 {{0.2u + span_mv/10*1u}} {{1.0 + (1-mode)*(threshold_mv+span_mv)*1m}}
-+                 {{0.2u + span_mv/5*1u}} {{1.0 + (1-mode)*(threshold_mv-span_mv)*1m}})
+VIN    SRAMP 0 dc 1.0 PWL(0 {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}} 0.2u {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}}
++                 {{0.2u + span_mv/10*1u}} {{1.0 + (1-mode)*(threshold_mv+shift_mv+span_mv)*1m}}
++                 {{0.2u + span_mv/5*1u}} {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}})
 .func crrc(t) {{t > 0 ? (t/3e-08)*exp(1 - t/3e-08) : 0}}
 BPUL   SIN   0 V = V(SRAMP) + {{mode}}*(2*threshold_mv*1m*crrc(time-2.5u) + 2*threshold_mv*1m*crrc(time-3.5u))
 """
@@ -132,11 +132,3 @@ def simulate(name, body, folder):
     if done.returncode != 0 or failure:
         raise RuntimeError(f"ngspice failed in {log}: " + (failure[0] if failure else f"exit {done.returncode}"))
     return read_values(text)
-
-
-def crossing(low, high):
-    """The input at which OP - ON passes zero, from two (input, OP - ON) points."""
-    (vin_a, d_a), (vin_b, d_b) = low, high
-    if d_a == d_b:
-        raise ValueError("OP - ON is the same at both points")
-    return vin_a - d_a * (vin_b - vin_a) / (d_b - d_a)

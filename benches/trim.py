@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_deck  # noqa: E402
 import hits  # noqa: E402
-from channel_deck import CODES, MID_CODE, NOMINAL_STEP_MV, PRECHECK, SAVE, balance, sources  # noqa: E402
+from channel_deck import CODES, MID_CODE, NOMINAL_STEP_MV, PRECHECK, SAVE, sources  # noqa: E402
 
 SEARCH_SETTING = 20.0
 SETTINGS = (5.0, 20.0, 50.0)
@@ -33,12 +33,12 @@ def estimate_code(offset_mv):
     return min(CODES - 1, max(0, MID_CODE - round(offset_mv / NOMINAL_STEP_MV)))
 
 
-def choose_code(balance_mv, comparator_mv, setting_mv=SEARCH_SETTING):
-    """The code whose threshold, balance point plus the comparator's share,
-    lies nearest the setting. balance_mv maps codes to balance points."""
-    if not balance_mv:
-        raise ValueError("no code has a balance point")
-    return min(sorted(balance_mv), key=lambda code: abs(balance_mv[code] + comparator_mv - setting_mv))
+def choose_code(trips_mv, setting_mv=SEARCH_SETTING):
+    """The code whose rising trip lies nearest the setting; trips_mv maps
+    codes to rising trips."""
+    if not trips_mv:
+        raise ValueError("no code has a rising trip")
+    return min(sorted(trips_mv), key=lambda code: abs(trips_mv[code] - setting_mv))
 
 
 def worst_error(trips_mv):
@@ -73,15 +73,11 @@ def ramp_lines(name, span, fall_name=None):
     return lines
 
 
-def untrimmed_deck():
-    """Rising trip at the mid code, over 40 mV either side of the setting."""
-    return sources(SEARCH_SETTING, MID_CODE, 40) + "\n".join([".control", SAVE, PRECHECK, *ramp_lines("trip_mid", 40), ".endc"])
-
-
-def balance_deck(codes, trip_mid_mv, vdd):
-    """OP - ON at two inputs either side of each code's expected balance point."""
-    lines = [".control", SAVE, PRECHECK, *channel_deck.balance_control(codes, trip_mid_mv, vdd), ".endc"]
-    return sources(SEARCH_SETTING, MID_CODE, 40) + "\n".join(lines)
+def search_deck(codes, start_code, start_mv, vdd, start_span_mv=20):
+    """Rising trips of codes on ramps at the search setting, walking out from
+    start_code, whose trip is looked for around start_mv."""
+    ramps = channel_deck.code_trip_lines(codes, start_code, start_mv, SEARCH_SETTING, vdd, NOMINAL_STEP_MV, start_span_mv)
+    return sources(SEARCH_SETTING, MID_CODE, start_span_mv) + "\n".join([".control", SAVE, PRECHECK, *ramps, ".endc"])
 
 
 def verify_deck(code):
@@ -108,35 +104,31 @@ def verify_deck(code):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    trip_mid = volts_to_mv(channel_deck.simulate("untrimmed", untrimmed_deck(), folder).get("trip_mid"))
-    if trip_mid is None:
+    untrimmed = channel_deck.code_trips(channel_deck.simulate("untrimmed", search_deck([MID_CODE], MID_CODE, SEARCH_SETTING, vdd, 40), folder), [MID_CODE])
+    if MID_CODE not in untrimmed:
         # The untrimmed trip lies outside the search ramp, so the sample can't be trimmed.
         print(f"offset_mv = {OUT_OF_RANGE_MV:g}")
         print(f"code = {MID_CODE}")
         print(f"error_mv = {OUT_OF_RANGE_MV:g}")
         return
+    trip_mid = untrimmed[MID_CODE]
 
     start = estimate_code(trip_mid - SEARCH_SETTING)
     window = range(max(0, start - WINDOW), min(CODES, start + WINDOW + 1))
-    codes = sorted({MID_CODE, *window})
-    points = balance(channel_deck.simulate("balance", balance_deck(codes, trip_mid, vdd), folder), codes, trip_mid)
-    if MID_CODE not in points:
-        raise RuntimeError("no balance point at the mid code")
-    # The comparator's share is the rising trip less the balance point, the same at every code.
-    comparator = trip_mid - points[MID_CODE]
-    code = choose_code({code: points[code] for code in window if code in points}, comparator)
+    expected = trip_mid + (start - MID_CODE) * NOMINAL_STEP_MV
+    trips = channel_deck.code_trips(channel_deck.simulate("search", search_deck(window, start, expected, vdd), folder), window)
+    code = choose_code(trips)
 
     checked = channel_deck.simulate("verify", verify_deck(code), folder)
-    trips = {setting: volts_to_mv(checked.get(f"trip_{int(setting)}")) for setting in SETTINGS}
+    settled = {setting: volts_to_mv(checked.get(f"trip_{int(setting)}")) for setting in SETTINGS}
     wake = hits.count(hits.read_table(folder / "hits.txt"))
 
     print(f"offset_mv = {trip_mid - SEARCH_SETTING:.4f}")
     print(f"code = {code}")
-    for setting, trip in trips.items():
+    for setting, trip in settled.items():
         print(f"trip_{int(setting)}_mv = {OUT_OF_RANGE_MV if trip is None else trip:.4f}")
-    print(f"error_mv = {worst_error(trips):.4f}")
+    print(f"error_mv = {worst_error(settled):.4f}")
     print(f"release_mv = {release_point(checked.get('release_5')):.4f}")
-    print(f"comparator_share_mv = {comparator:.4f}")
     print(f"false_hits = {wake['errors']}")
     print(f"wake_extra = {wake['extra']}")
     print(f"pulse_missing = {wake['missing']}")

@@ -2,9 +2,8 @@
 # =============================================================================
 # trimsweep.py    threshold against trim code
 # =============================================================================
-"""Command bench. Each code's threshold is its balance point, the input at
-which OP equals ON (channel_deck.balance). The rising trip adds the comparator's own half window, which is the same
-at every code, so the steps between codes are the threshold's."""
+"""Command bench. Each code's threshold is its rising trip on a short ramp
+(channel_deck.code_trip_lines)."""
 
 import os
 import sys
@@ -12,21 +11,22 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_deck  # noqa: E402
-from channel_deck import CODES, MID_CODE  # noqa: E402
+from channel_deck import CODES, MID_CODE, NOMINAL_STEP_MV  # noqa: E402
 
 SETTING_MV = 20.0
 
 
 def deck(vdd):
-    lines = [".control", channel_deck.SAVE, channel_deck.PRECHECK, *channel_deck.balance_control(range(CODES), SETTING_MV, vdd), ".endc"]
+    ramps = channel_deck.code_trip_lines(range(CODES), MID_CODE, SETTING_MV, SETTING_MV, vdd, NOMINAL_STEP_MV)
+    lines = [".control", channel_deck.SAVE, channel_deck.PRECHECK, *ramps, ".endc"]
     return channel_deck.sources(SETTING_MV, MID_CODE, 40) + "\n".join(lines)
 
 
 def thresholds(values):
-    """Threshold of every code in mV above the baseline, from the printed OP - ON values."""
-    found = channel_deck.balance(values, range(CODES), SETTING_MV)
+    """Threshold of every code in mV above the baseline, from the measured trips."""
+    found = channel_deck.code_trips(values, range(CODES))
     if missing := [code for code in range(CODES) if code not in found]:
-        raise ValueError(f"no OP - ON values for codes {missing}")
+        raise ValueError(f"no rising trip for codes {missing}")
     return [found[code] for code in range(CODES)]
 
 

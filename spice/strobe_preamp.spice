@@ -113,11 +113,17 @@ XRDD   VDDA GDD  VSS  sky130_fd_pr__res_high_po_0p69 L=75.3  $ idle drain near G
 * -----------------------------------------------------------------------------
 * Standing current return
 * -----------------------------------------------------------------------------
-* Matched PB units hand back half of GT's and GD's standing 10 uA at GP and
-* GN, which lifts both shift nodes and the comparator's common mode, so RL can
-* be larger for gain. The signal currents are untouched.
-XMPP   GP   PB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=4   L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one PB unit, 5 uA
-XMPN   GN   PB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=4   L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Matched pfets hand back all of GT's and GD's standing 10 uA at GP and GN,
+* which lifts both shift nodes and the comparator's common mode. With only
+* half returned the comparator's tail sat at 0.03 V at ss_cold with code 0
+* and the 50 mV setting. PB units ran out of headroom there (GP is then
+* within 0.2 V of VDDA), so the return has its own wide, low-Vdsat mirror.
+XMPD   PK   PK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=16  L=1    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ return diode, 5 uA at a low Vdsat
+XMPS   PK   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ one NB unit
+XMPP1  GP   PK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=16  L=1    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two copies a side, 10 uA
+XMPP2  GP   PK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=16  L=1    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPN1  GN   PK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=16  L=1    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPN2  GN   PK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=16  L=1    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * -----------------------------------------------------------------------------
 * Switched hysteresis current

@@ -25,21 +25,20 @@ def test_estimate_code_clipped_to_range():
 
 
 def test_choose_code_nearest_setting():
-    balance = {30: 17.6, 31: 18.8, 32: 19.9, 33: 21.1}
-    assert trim.choose_code(balance, 0.0) == 32
-    # The comparator's share moves every code's threshold up by 1.2 mV.
-    assert trim.choose_code(balance, 1.2) == 31
+    trips = {30: 17.6, 31: 18.8, 32: 19.9, 33: 21.1}
+    assert trim.choose_code(trips) == 32
+    assert trim.choose_code(trips, setting_mv=18.5) == 31
 
 
 def test_choose_code_either_order():
     forward = {10: 18.0, 11: 19.9}
     backward = {11: 19.9, 10: 18.0}
-    assert trim.choose_code(forward, 0.0) == trim.choose_code(backward, 0.0) == 11
+    assert trim.choose_code(forward) == trim.choose_code(backward) == 11
 
 
-def test_choose_code_needs_points():
+def test_choose_code_needs_trips():
     with pytest.raises(ValueError):
-        trim.choose_code({}, 0.0)
+        trim.choose_code({})
 
 
 def test_worst_error_picks_largest_in_both_orders():
@@ -81,34 +80,34 @@ def test_release_point_missing_fall_is_far_below():
     assert trim.release_point(None) == -trim.OUT_OF_RANGE_MV
 
 
-def test_balance_interpolates_each_code():
-    # OP - ON rises 2 mV per mV of input and is zero 0.4 mV above the expected point.
-    codes, trip_mid = [31, 32], 20.0
-    values = {}
-    for code in codes:
-        for name, point in channel_deck.balance_points(code, trip_mid):
-            values[f"d_{name}"] = 2e-3 * (point - (trip_mid + (code - 32) * trim.NOMINAL_STEP_MV + 0.4))
-    found = trim.balance(values, codes, trip_mid)
-    assert found[32] == pytest.approx(20.4)
-    assert found[31] == pytest.approx(20.4 - trim.NOMINAL_STEP_MV)
-
-
-def test_balance_skips_missing_code():
-    assert trim.balance({}, [31], 20.0) == {}
-
-
 # -----------------------------------------------------------------------------
 # Shared deck helpers
 # -----------------------------------------------------------------------------
 
-def test_crossing_known_answer_and_sign():
-    assert channel_deck.crossing((1.0, -0.01), (3.0, 0.03)) == pytest.approx(1.5)
-    assert channel_deck.crossing((1.0, 0.01), (3.0, -0.03)) == pytest.approx(1.5)
+def test_code_trips_known_answer():
+    assert channel_deck.code_trips({"trip_3": 1.0205, "trip_4": 0.995}, [3, 4, 5]) == {
+        3: pytest.approx(20.5), 4: pytest.approx(-5.0)}
 
 
-def test_crossing_flat_refused():
-    with pytest.raises(ValueError):
-        channel_deck.crossing((1.0, 0.01), (2.0, 0.01))
+def test_ramp_trip_lines_set_bits_after_reset():
+    lines = channel_deck.ramp_trip_lines("trip_7", "$shift_7", 6.0, 7, 1.8)
+    assert lines[:3] == ["alterparam shift_mv = $shift_7", "alterparam span_mv = 6", "reset"]
+    assert lines[3].startswith("alter vt5 dc = 0")
+    assert "tran 2n 0.85u" in lines
+    assert any("meas tran trip_7" in line and "rise=1" in line for line in lines)
+
+
+def test_code_trip_lines_walk_out_with_signed_steps():
+    lines = channel_deck.code_trip_lines(range(31, 34), 32, 20.0, 20.0, 1.8, 1.2)
+    assert "alterparam shift_mv = 0" in lines
+    assert "let shift_31 = ($trip_32 - 1.0)*1000 + -21.2" in lines
+    assert "let shift_33 = ($trip_32 - 1.0)*1000 + -18.8" in lines
+    assert lines.index("let shift_31 = ($trip_32 - 1.0)*1000 + -21.2") < lines.index("let shift_33 = ($trip_32 - 1.0)*1000 + -18.8")
+
+
+def test_code_trip_lines_start_off_the_setting():
+    lines = channel_deck.code_trip_lines([40], 40, 27.5, 20.0, 1.8, 1.2, 10)
+    assert lines[:2] == ["alterparam shift_mv = 7.5", "alterparam span_mv = 10"]
 
 
 def test_trim_bits_msb_first():
@@ -132,11 +131,7 @@ def test_read_values_prints_and_measures():
 # -----------------------------------------------------------------------------
 
 def sweep_values(threshold_of):
-    values = {}
-    for code in range(trimsweep.CODES):
-        for name, point in channel_deck.balance_points(code, trimsweep.SETTING_MV):
-            values[f"d_{name}"] = 2e-3 * (point - threshold_of(code))
-    return values
+    return {f"trip_{code}": 1.0 + threshold_of(code) / 1000 for code in range(trimsweep.CODES)}
 
 
 def test_sweep_known_answer():
@@ -162,7 +157,7 @@ def test_sweep_down_and_up_have_their_signs():
 
 def test_sweep_missing_value_refused():
     values = sweep_values(lambda code: 1.2 * code)
-    del values["d_b_17"]
+    del values["trip_17"]
     with pytest.raises(ValueError):
         trimsweep.thresholds(values)
 
@@ -170,9 +165,3 @@ def test_sweep_missing_value_refused():
 def test_sweep_wrong_length_refused():
     with pytest.raises(ValueError):
         trimsweep.figures([1.0, 2.0])
-
-
-def test_balance_lines_place_input_and_print():
-    assert channel_deck.balance_lines("a_7", 21.5) == [
-        "alter vin dc = 1.0215000", "op", "let d_a_7 = v(xch.xcore.op) - v(xch.xcore.on)", "print d_a_7"]
-    assert channel_deck.balance_lines("b_7", -3.0)[0] == "alter vin dc = 0.9970000"
