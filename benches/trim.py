@@ -19,7 +19,7 @@ SEARCH_SETTING = 20.0
 SETTINGS = (5.0, 20.0, 50.0)
 RELEASE_SETTING = 5.0
 WINDOW = 3
-VERIFY_SPAN_MV = 20
+VERIFY_SPAN_MV = 10
 # A trip that is not found inside its ramp puts the error past any limit.
 OUT_OF_RANGE_MV = 1000.0
 

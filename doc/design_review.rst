@@ -124,3 +124,152 @@ signoff/strobe.toml.
      - The channel benches' test-mode sequence will include the synthesised
        counter netlist.
      - Not built yet (signoff/pending).
+
+Review of the landed channel
+============================
+
+The first channel was then measured on its schematic at ss_cold (50 mV
+setting), tt (20 mV) and ff_hot (5 mV), with inner nodes and operating
+points. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ss_cold and 50 mV the delay is 9.03 ns, 5.4 ns of it in the
+       comparator, whose idle node sits 16 mV under VDDA and must fall about
+       0.65 V before its loads conduct.
+     - serious
+     - Replica-biased swing clamps on CP and CN; comparator pair and loads
+       cut to a quarter of their area (doc/failures.rst, entry 17).
+     - delay row at 5, 20 and 50 mV at every corner; core_delay in
+       signoff/strobe_core.toml on the extracted core.
+   * - D2
+     - At 50 mV the preamp's gain at the trip is 2.30 against 2.84 at the
+       baseline, so the comparator sees 21.5 mV instead of 27.7 mV of
+       overdrive.
+     - major
+     - No circuit change. The pair sits in weak inversion, where the
+       compression follows from its tanh law, and GT compresses alike, so the
+       threshold stays on the setting. Degeneration would cost gain and
+       noise. The overdrive lost is covered by the comparator repair of D1.
+     - delay row at 50 mV; trim_error (errors at 5, 20 and 50 mV).
+   * - D3
+     - At ss_cold and 50 mV the comparator tail has 46 mV over Vdsat and
+       delivers 44 of 52 uA.
+     - major
+     - All of GT's and GD's standing current returned at GP and GN through a
+       low-Vdsat pfet mirror, lifting OP and ON by about 0.12 V (entry 23).
+     - Operating-point record (doc/records.rst).
+   * - D4
+     - Asleep, FA floats at 0.44 V and XMLN2 half conducts: 1.55 of the 1.88
+       uA of sleep current at ff_hot, 85 C.
+     - serious
+     - Every node of the output stage held at a rail in sleep; leaky pfets
+       at L of at least 0.25 um.
+     - sleep_current at every corner at 85 C.
+   * - D5
+     - With VDDA at 1.62 V and VDDD at 1.98 V at ff_hot, VDDD draws 6.2 uA
+       with HIT low, because HB's high level is VDDA.
+     - serious
+     - HIT reaches VDDD through a cross-coupled level shifter.
+     - Own rows for sleep current with the supplies at opposite ends, both
+       ways; supply record (doc/records.rst).
+   * - D6
+     - The hysteresis at ff_hot is 2.09 mV, and with load mismatch one
+       trimmed sample's release point at 5 mV falls under the baseline.
+     - serious
+     - Hysteresis set by a steered current in the preamp, IH/gin, which
+       follows kT/q and not process or load mismatch (entry 19).
+     - hysteresis, hysteresis_mismatch, function_mismatch; own row
+       release_trimmed (trim.release_mv, 30 samples, at least 1 mV).
+   * - D7
+     - The bias cell's two self-biased loops have no stability figure.
+     - major
+     - Bench bias_loops: overshoot and settling of the unit currents after
+       enable and after a 100 mV supply step (entry 16).
+     - Own rows bias_core_overshoot, bias_core_settling,
+       bias_ctat_overshoot, bias_ctat_settling at every corner.
+
+Review of the changed comparator and output stage
+=================================================
+
+The comparator and output-stage changes were reviewed before they were
+built, from the specification and the changed plan alone, in two rounds.
+The first plan clamped the comparator with plain diodes and kept the
+hysteresis in the load ratio; the second set the hysteresis in the preamp.
+Reviewers worked single devices and small sub-circuits from the kit's
+models. The findings that held are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Diode clamps between CP and CN still conduct at the trip at ff_hot,
+       so the hysteresis falls from 5.46 to 2.38 mV at the comparator's
+       input (0.85 mV at the channel's input).
+     - serious
+     - Clamps gated from a replica line at a tenth of their density
+       (entry 18).
+     - hysteresis at every corner.
+   * - F2
+     - With the hysteresis in the load ratio, no sizing meets both 2 mV at
+       ff_hot and a release point 1 mV above the baseline in every trimmed
+       sample at tt, because the lvt loads' mismatch sets the spread.
+     - serious
+     - Hysteresis from a steered current in the preamp.
+     - hysteresis_mismatch; own row release_trimmed.
+   * - F3
+     - With clamps, CP on a hit sits 0.39 V under VDDA at ff_hot, close to
+       the first output stage's trip.
+     - major
+     - The output stage's trip set at about 1 uA per square of its pfet,
+       between the clamped level and the idle level.
+     - channel bench at every corner; operating-point record.
+   * - F4
+     - Raising the comparator's common mode by more than 50 mV starves the
+       PB units at the shift nodes at ss_cold.
+     - minor
+     - The return uses its own low-Vdsat mirror, not PB units.
+     - trim_monotonic at every corner.
+   * - G1
+     - A hysteresis device of W=2 L=2 gives 0.7 of an NB unit, not 0.5, so
+       6 of 30 samples would release under the baseline.
+     - serious
+     - IH built from series stacks of the NB unit (entry 20).
+     - hysteresis_mismatch; release_trimmed.
+   * - G2
+     - At half a unit, the worst trimmed release point at tt is 0.71 mV.
+     - major
+     - IH set by simulation with the comparator's own hysteresis counted.
+     - release_trimmed.
+   * - G3
+     - A wider tail on the NB line only scales its current and breaks the
+       power limit.
+     - serious
+     - Not built: the tail keeps its own diode, and the common mode was
+       raised instead (D3).
+     - power row; operating-point record.
+   * - G4
+     - A restorer with pull-ups 6 times wider stops flipping at ss_cold.
+     - serious
+     - See the output stage's entries in doc/failures.rst.
+     - delay and channel benches at ss_cold.
+   * - G5
+     - The comparator's own hysteresis is 0.37 to 0.74 mV input-referred,
+       not about 1 mV.
+     - minor
+     - Counted in the IH sizing.
+     - hysteresis at every corner.

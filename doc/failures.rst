@@ -159,3 +159,91 @@ constant near 40 ns. The largest excursion is now 7.9 % (ss_cold).
 Both changes slow the wake. READY rises 0.70 to 0.89 us after EN instead of
 0.62 to 0.81 us, the bias start-up figure at its worst corner rose from 0.40
 to 0.52 us, and the wake figure at ss_hot from 0.80 to 0.87 us.
+
+17. Comparator slewed its idle node from VDDA
+=============================================
+At ss_cold and the 50 mV setting the delay was 9.03 ns, 5.4 ns of it in
+the comparator. Its idle node sat 16 mV under VDDA and had to fall about
+0.65 to 0.85 V before the cross-coupled load conducted, while the held
+cross-coupled device kept sourcing current into it. A pair of clamps now
+holds the idle node near VDDA less the Vsg of a replica diode at a low
+current density, so regeneration starts after a short fall. The pair and
+loads were also cut to a quarter of their area (W=8 L=0.5 and W=2 L=0.5),
+which the switched hysteresis current allows. The delay at ss_cold and the
+50 mV setting fell to 4.8 ns on the schematic.
+
+18. Plain diode clamps between CP and CN removed the hysteresis when hot
+========================================================================
+A diode-connected pfet_01v8_lvt from each comparator node to the other
+held the idle node one threshold above the other node. At ff_hot that
+threshold is about 0.3 V and the clamp still conducted at the trip, so the
+hysteresis at the 5 mV setting fell from 2.09 to 1.02 mV (ff_hot) and to
+0.05 mV with clamps biased from VDDA. The clamps now take their gate from a
+replica line KG whose diodes run at a tenth of the clamps' density, so they
+are off at the trip.
+
+19. Hysteresis spread with load mismatch and over corners
+=========================================================
+With the hysteresis set by the comparator's load ratio, 30 trimmed
+mismatch samples at tt gave 2.35 to 4.28 mV at the 5 mV setting, and ff_hot
+gave 2.09 mV, because the window follows the ratio's mismatch and the loads'
+inversion level. No ratio met both the 2 mV floor at ff_hot and a release
+point 1 mV above the baseline in every trimmed sample. The hysteresis now
+comes from a current IH, two stacks of three NB units, that the output
+stage steers into DN during a hit. It lowers the falling trip by IH/gin and
+leaves the rising trip where it was. The comparator keeps a load ratio of
+1.1 so that it regenerates.
+
+20. A long hysteresis device did not scale its current
+======================================================
+An IH device of W=2 L=2 on the NB line gave 0.7 of an NB unit, not 0.5,
+because the threshold of nfet_01v8 changes with L at these lengths. IH is
+built from stacks of the NB unit itself.
+
+21. Output stage fired before the comparator regenerated
+========================================================
+With the small load ratio the comparator's CP rises a little as the pair
+steers, and in one mismatch sample the first output stage (pfet W=9.4,
+tripping at about 2 uA per square) fired on that rise. The hysteresis
+current then switched in while CP and CN were still level, and HIT gave a
+short glitch before its real edge. The stage's pfet was widened to W=20, so
+it trips at about 1 uA per square, well inside the clamped swing.
+
+22. Operating point of the hysteresis loop
+==========================================
+With IH steered by the output stage, the loop from DN through the
+comparator and back is bistable, and ngspice's .op failed at ss_cold and
+fell back to a transient operating point. The simulator's direct iteration
+limit itl1 was raised to 1000 in the sign-off options, which converges at
+every corner without the fallback.
+
+23. Comparator tail starved at low common mode
+==============================================
+With the smaller comparator pair, its gates need about 0.6 V at ss_cold,
+and at code 0 with the 50 mV setting both shift nodes sat low, so OP and ON
+were near 0.63 V and the tail node at 0.03 V. The starved comparator let CP
+drift up until the output stage fired with IN at the baseline, and the
+hysteresis current then held HIT high. All of GT's and GD's standing
+current is now returned at GP and GN by a wide pfet mirror of low Vdsat
+(PB units lost their headroom there and broke the trim's monotonicity),
+which lifts OP and ON by about 0.12 V. The tail then sits at 0.09 V at
+code 0 and 0.14 V at code 32 (ss_cold, 50 mV, IN at the trip).
+
+24. Trim search on balance points
+=================================
+The trim search and the trim sweep took each code's threshold from the
+input at which OP equals ON, found by two .op points. With the hysteresis
+current the channel is bistable near its trip, so an .op could land in
+either state, and the trimmed trips at 20 mV spread from 16.4 to 24.0 mV
+over 30 samples. Both benches now take each code's rising trip from a short
+ramp of 20 mV/us that starts well below the hysteresis band, each ramp
+centred one nominal step from its neighbour's trip. A DC sweep was tried
+first and was far too slow, because ngspice fell back to gmin stepping at
+every point.
+
+25. Bench check of the comparator's state
+=========================================
+Every deck checked that CP and CN were more than 0.5 V apart before its
+stimulus. With the swing clamps the idle difference is 0.2 to 0.5 V by
+design, so the check now asks that CN sits at least 0.2 V above CP, which
+also checks the sign of the state.
