@@ -128,3 +128,14 @@ INP when TEST changed at the baseline, enough to fire HIT at any setting. The
 switches were cut to pfet_01v8_lvt W=22 L=0.35 and nfet_01v8_lvt W=4 L=0.15,
 each gate got its own RC-slowed line, and the paths switch make-before-break.
 The glitch is now under 0.7 mV at every corner.
+
+15. VDDD current with split supplies
+====================================
+
+With VDDA at 1.62 V and VDDD at 1.98 V at ff_hot, VDDD drew 6.2 uA awake with
+HIT low. HB, a VDDA-level signal, drove the pfet of the HIT driver on VDDD,
+whose gate was left 0.36 V below its source, so the device was half on. A
+cross-coupled level shifter on VDDD now takes HA and HB, which drive nfets
+only, and just its own outputs drive VDDD gates. HA and HB are gated by READY,
+so asleep the shifter holds HIT low whichever supply is higher. VDDD draws
+under 1 nA at rest at ff_hot with the supplies at either end of their range.

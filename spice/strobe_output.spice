@@ -43,7 +43,7 @@ XMLP1  XL   XH   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.84 L=0.5  ad=0.24 as=
 XMLP2  XH   XL   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.84 L=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * -----------------------------------------------------------------------------
-* Gate with READY, then the driver on VDDD
+* Gate with READY
 * -----------------------------------------------------------------------------
 XMGP1  HB   XH    VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGP2  HB   READY VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,8 +51,18 @@ XMGN1  HB   XH    GX   VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 p
 XMGN2  GX   READY VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHAP   HA   HB    VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XHAN   HA   HB    VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMDP   HIT  HB    VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 fF and an inverter in about 0.2 ns
-XMDN   HIT  HB    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
+* Level shifter and driver on VDDD
+* -----------------------------------------------------------------------------
+* HA and HB are VDDA logic, already gated by READY, and drive nfets only.
+* Asleep XMKB holds SB low, so HIT is low whichever supply is higher.
+XMKA   SA   HA   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ overturns XMKPA with VDDA 1.62 V and VDDD 1.98 V
+XMKB   SB   HB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKPA  SA   SB   VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, so the nfets win
+XMKPB  SB   SA   VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDP   HIT  SA   VDDD VDDD sky130_fd_pr__pfet_01v8 W=6    L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 20 fF and an inverter in 0.1 ns; long for leakage at ff_hot
+XMDN   HIT  SA   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
 * Wire loads
