@@ -139,3 +139,18 @@ cross-coupled level shifter on VDDD now takes HA and HB, which drive nfets
 only, and just its own outputs drive VDDD gates. HA and HB are gated by READY,
 so asleep the shifter holds HIT low whichever supply is higher. VDDD draws
 under 1 nA at rest at ff_hot with the supplies at either end of their range.
+
+16. First stage floating in power-down
+======================================
+
+Asleep at ff_hot and 85 C the channel drew 3.56 uA, against a limit of 2 uA.
+With NB at VSS both XMAP and its sinks are off, so FA floated near 0.47 V and
+held XMLN2 half on, which drew 3.1 uA from VDDA through the restorer's
+pull-up, and the FB inverter drew 0.2 uA more. A pfet gated by READY (XMAS)
+now holds FA at VDDA while READY is low, which leaves the logic nodes of the
+output stage at the rails and the restorer in its idle state. Holding FA at VR
+instead leaves the lvt pfet of the FB inverter at zero gate voltage, and that
+device then leaked up to 0.86 uA at ff_hot. While NB is up before READY, XMAS
+also lifts VR through XMAP, by 60 mV at ss_cold, and VR settles within 20 ns
+of READY. Pfets that are off at rest now have L of at least 0.25 um. The
+channel draws under 0.2 uA asleep at ff_hot.

@@ -33,6 +33,10 @@ XMAN4  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=
 XMBP   FB   FA   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt: VR is only 1 V at ss_cold
 XMBN   FB   FA   VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Asleep FA is held at VDDA, above VR, so that XMBP is cut off. Held at VR,
+* XMBP would sit at zero gate voltage and leak most of a microampere at ff_hot.
+XMAS   FA   READY VDDA VDDA sky130_fd_pr__pfet_01v8    W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds the sinks' 20 uA until READY
+
 * -----------------------------------------------------------------------------
 * Level restorer to VDDA
 * -----------------------------------------------------------------------------
@@ -49,7 +53,7 @@ XMGP1  HB   XH    VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 p
 XMGP2  HB   READY VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN1  HB   XH    GX   VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN2  GX   READY VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHAP   HA   HB    VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XHAP   HA   HB    VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ off at rest, so long
 XHAN   HA   HB    VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
