@@ -154,3 +154,24 @@ device then leaked up to 0.86 uA at ff_hot. While NB is up before READY, XMAS
 also lifts VR through XMAP, by 60 mV at ss_cold, and VR settles within 20 ns
 of READY. Pfets that are off at rest now have L of at least 0.25 um. The
 channel draws under 0.2 uA asleep at ff_hot.
+
+17. Output stage slow at ss_hot
+===============================
+
+At the 50 mV setting the delay was 9.08 ns at ss_hot and 8.23 ns at ss_cold,
+and the output stage took about 4 ns of it from the crossing of CP and CN to
+HIT at ss_hot. The first stage (XMAP of W=20) tripped at 1 uA per um, late in
+the comparator's step, and CP rises only about 0.07 V/ns near its balance
+point, so every 0.1 V of trip level cost about 1 ns. The restorer's nfets,
+driven only to VR, had to overturn the cross-coupled pull-ups, so those were
+kept weak and the restorer took 0.8 ns. Wider pull-ups stop the restorer
+flipping at ss_cold.
+
+XMAP is now W=10, which trips at 2 uA per um. A width of 8 fired before CP
+crossed CN at ss_cold, so 10 was kept. Each pull-up of the restorer has a
+series pfet gated by its own side's input, which cuts it while that side's
+nfet pulls down, and the nfets are lvt. The restorer flips both ways at
+ss_cold with FA and FB 150 mV below their normal levels. HA is now the NOR of
+XL and the inverse of READY, one gate after the restorer, and the pfet of the
+FB inverter was widened to W=4 so that FB rises early in the fall of FA. The
+delay at the 50 mV setting is now 6.41 ns at ss_hot and 5.93 ns at ss_cold.
