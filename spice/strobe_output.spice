@@ -32,7 +32,7 @@ XMAN2  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=
 XMAN3  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMAN4  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMBP   FB   FA   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=4    L=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ lvt and wide, so FB rises early in the fall of FA
-XMBN   FB   FA   VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMBN   FB   FA   VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum, so FB rises early
 
 * Asleep FA is held at VDDA, above VR, so that XMBP is cut off. Held at VR,
 * XMBP would sit at zero gate voltage and leak most of a microampere at ff_hot.
@@ -51,20 +51,20 @@ XMLN2  XH   FA   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15 ad=0.29 as=
 XMLS1  LS1  FB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ cut while FB is high
 XMLS2  LS2  FA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ cut while FA is high
 XMLP1  XL   XH   LS1  VDDA sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ off at rest, so long
-XMLP2  XH   XL   LS2  VDDA sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMLP2  XH   XL   LS2  VDDA sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ as XMLP1
 
 * -----------------------------------------------------------------------------
 * Gate with READY
 * -----------------------------------------------------------------------------
 * HA is the NOR of XL and not READY, one gate after the restorer.
 XMRP   RB   READY VDDA VDDA sky130_fd_pr__pfet_01v8    W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ off while awake, so long
-XMRN   RB   READY VSS  VSS  sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMRN   RB   READY VSS  VSS  sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum, READY is slow
 XMGP1  GX   RB    VDDA VDDA sky130_fd_pr__pfet_01v8    W=4    L=0.25 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ off while asleep, so long and wide
 XMGP2  HA   XL    GX   VDDA sky130_fd_pr__pfet_01v8    W=3    L=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ HA rises in 0.1 ns at ss_hot
-XMGN1  HA   XL    VSS  VSS  sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XMGN2  HA   RB    VSS  VSS  sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XHBP   HB   HA    VDDA VDDA sky130_fd_pr__pfet_01v8    W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
-XHBN   HB   HA    VSS  VSS  sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMGN1  HA   XL    VSS  VSS  sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum, HA falls only on release
+XMGN2  HA   RB    VSS  VSS  sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum, HA falls only on release
+XHBP   HB   HA    VDDA VDDA sky130_fd_pr__pfet_01v8    W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26   $ twice the nfet
+XHBN   HB   HA    VSS  VSS  sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum, HB is off the HIT path
 
 * -----------------------------------------------------------------------------
 * Level shifter and driver on VDDD
@@ -72,11 +72,11 @@ XHBN   HB   HA    VSS  VSS  sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 ad=0.12 as=
 * HA and HB are VDDA logic, already gated by READY, and drive nfets only.
 * Asleep XMKB holds SB low, so HIT is low whichever supply is higher.
 XMKA   SA   HA   VSS  VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=0.15 ad=0.44 as=0.44 pd=3.58  ps=3.58   $ overturns XMKPA with VDDA 1.62 V and VDDD 1.98 V
-XMKB   SB   HB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMKB   SB   HB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ overturns XMKPB; SB falls only on release
 XMKPA  SA   SB   VDDD VDDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ weak, so the nfets win
-XMKPB  SB   SA   VDDD VDDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMKPB  SB   SA   VDDD VDDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ as XMKPA
 XMDP   HIT  SA   VDDD VDDD sky130_fd_pr__pfet_01v8     W=6    L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 20 fF and an inverter in 0.1 ns; long for leakage at ff_hot
-XMDN   HIT  SA   VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMDN   HIT  SA   VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ HIT falls only on release
 
 * -----------------------------------------------------------------------------
 * Wire loads
