@@ -130,7 +130,7 @@ each gate got its own RC-slowed line, and the paths switch make-before-break.
 The glitch is now under 0.7 mV at every corner.
 
 15. Bias cell inverter leakage at ff_hot
-========================================
+=================================
 
 XEN2P and XTI2P are off through sleep with their drains at VSS, and at
 L=0.15 they leaked 82 and 37 nA at ff, 85 C, most of the bias cell's sleep
@@ -247,3 +247,50 @@ Every deck checked that CP and CN were more than 0.5 V apart before its
 stimulus. With the swing clamps the idle difference is 0.2 to 0.5 V by
 design, so the check now asks that CN sits at least 0.2 V above CP, which
 also checks the sign of the state.
+=======
+26. VDDD current with split supplies
+====================================
+
+With VDDA at 1.62 V and VDDD at 1.98 V at ff_hot, VDDD drew 6.2 uA awake with
+HIT low. HB, a VDDA-level signal, drove the pfet of the HIT driver on VDDD,
+whose gate was left 0.36 V below its source, so the device was half on. A
+cross-coupled level shifter on VDDD now takes HA and HB, which drive nfets
+only, and just its own outputs drive VDDD gates. HA and HB are gated by READY,
+so asleep the shifter holds HIT low whichever supply is higher. VDDD draws
+under 1 nA at rest at ff_hot with the supplies at either end of their range.
+
+27. First stage floating in power-down
+======================================
+
+Asleep at ff_hot and 85 C the channel drew 3.56 uA, against a limit of 2 uA.
+With NB at VSS both XMAP and its sinks are off, so FA floated near 0.47 V and
+held XMLN2 half on, which drew 3.1 uA from VDDA through the restorer's
+pull-up, and the FB inverter drew 0.2 uA more. A pfet gated by READY (XMAS)
+now holds FA at VDDA while READY is low, which leaves the logic nodes of the
+output stage at the rails and the restorer in its idle state. Holding FA at VR
+instead leaves the lvt pfet of the FB inverter at zero gate voltage, and that
+device then leaked up to 0.86 uA at ff_hot. While NB is up before READY, XMAS
+also lifts VR through XMAP, by 60 mV at ss_cold, and VR settles within 20 ns
+of READY. Pfets that are off at rest now have L of at least 0.25 um. The
+channel draws under 0.2 uA asleep at ff_hot.
+
+28. Output stage slow at ss_hot
+===============================
+
+At the 50 mV setting the delay was 9.08 ns at ss_hot and 8.23 ns at ss_cold,
+and the output stage took about 4 ns of it from the crossing of CP and CN to
+HIT at ss_hot. The first stage (XMAP of W=20) tripped at 1 uA per um, late in
+the comparator's step, and CP rises only about 0.07 V/ns near its balance
+point, so every 0.1 V of trip level cost about 1 ns. The restorer's nfets,
+driven only to VR, had to overturn the cross-coupled pull-ups, so those were
+kept weak and the restorer took 0.8 ns. Wider pull-ups stop the restorer
+flipping at ss_cold.
+
+XMAP is now W=10, which trips at 2 uA per um. A width of 8 fired before CP
+crossed CN at ss_cold, so 10 was kept. Each pull-up of the restorer has a
+series pfet gated by its own side's input, which cuts it while that side's
+nfet pulls down, and the nfets are lvt. The restorer flips both ways at
+ss_cold with FA and FB 150 mV below their normal levels. HA is now the NOR of
+XL and the inverse of READY, one gate after the restorer, and the pfet of the
+FB inverter was widened to W=4 so that FB rises early in the fall of FA. The
+delay at the 50 mV setting is now 6.41 ns at ss_hot and 5.93 ns at ss_cold.
