@@ -33,8 +33,8 @@ XMCD   CB    CB  VSS   VSS sky130_fd_pr__nfet_01v8     W=8  L=0.5 ad=2.32 as=2.3
 * carries the loads' mismatch into it.
 XMLP   CP   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2   L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode, small node for speed
 XMLN   CN   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2   L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXP   CP   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2.2 L=0.5 ad=0.64 as=0.64 pd=4.98 ps=4.98  $ cross-coupled, 1.1 times the diode
-XMXN   CN   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2.2 L=0.5 ad=0.64 as=0.64 pd=4.98 ps=4.98
+XMXP   CP   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.5 ad=0.7  as=0.7  pd=5.38 ps=5.38  $ cross-coupled, 1.2 times the diode, holds a hit
+XMXN   CN   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2   L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ equal to the diode, so the comparator itself adds nothing to the rising trip
 
 * -----------------------------------------------------------------------------
 * Swing clamps

@@ -26,7 +26,7 @@ XCR    VR   VSS  sky130_fd_pr__cap_mim_m3_1 W=8 L=8                             
 * NB units, so its trip follows the loads. At 2 uA per um it trips early in
 * the step that CP takes when the comparator flips, which is slow near the
 * balance point, so each 0.1 V of CP that the trip moves up costs about 1 ns.
-XMAP   FA   FO   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=10   L=1    ad=2.9  as=2.9  pd=20.58 ps=20.58  $ trips at 2 uA per um
+XMAP   FA   FO   VR   VR   sky130_fd_pr__pfet_01v8_lvt W=20   L=1    ad=5.8  as=5.8  pd=40.58 ps=40.58  $ trips at 1 uA per um, inside the clamped step of CP
 XMAN1  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 4 NB units, 20 uA
 XMAN2  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMAN3  FA   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58

@@ -130,15 +130,17 @@ XMPN2  GN   PK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=16  L=1    ad=4.64 as=4
 * -----------------------------------------------------------------------------
 * During a hit IH is drawn from DN, below RL, so ON drops at once and the
 * falling trip sits IH/gin under the rising one, which does not move. IH is
-* two stacks of three NB units, about 0.63 of a unit, so it tracks the pair's
+* two stacks of four NB units, about half a unit, so it tracks the pair's
 * tail over process; a longer device does not scale down with L at these
 * lengths. Otherwise IH is dumped from VDDA, so the NB line's load is steady.
-XHI1   HS   NB   HS1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NB units in series, a third each
+XHI1   HS   NB   HS1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NB units in series, a quarter each
 XHI2   HS1  NB   HS2  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHI3   HS2  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHI4   HS   NB   HS4  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second stack
-XHI5   HS4  NB   HS5  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHI6   HS5  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI3   HS2  NB   HS3  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI4   HS3  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI5   HS   NB   HS5  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second stack
+XHI6   HS5  NB   HS6  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI7   HS6  NB   HS7  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI8   HS7  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHSN   DN   HA   HS   VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, little charge onto DN
 XHSD   VDDA HB   HS   VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
