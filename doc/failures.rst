@@ -129,7 +129,173 @@ switches were cut to pfet_01v8_lvt W=22 L=0.35 and nfet_01v8_lvt W=4 L=0.15,
 each gate got its own RC-slowed line, and the paths switch make-before-break.
 The glitch is now under 0.7 mV at every corner.
 
-15. Extracted core far slower than its schematic
+15. Bias cell inverter leakage at ff_hot
+=================================
+
+XEN2P and XTI2P are off through sleep with their drains at VSS, and at
+L=0.15 they leaked 82 and 37 nA at ff, 85 C, most of the bias cell's sleep
+current. Both now use L=0.25, widened by half so that each inverter still
+trips near 0.8 V at tt. The cell's sleep current at ff_hot fell from 0.131 to
+0.012 uA.
+
+16. Bias lines overshot after wake and after supply steps
+=========================================================
+
+The bias_loops bench found the PB unit current at 1.75 to 2.05 times its
+settled value after EN rose, and NB at 1.2 to 1.7 times. The start-up kick
+was released by the filtered NB line, so it held 15 uA on the core until the
+1 pF line had charged, and the core ran far above its operating point in the
+meantime. The loops themselves did not ring, and at tt both currents fell
+back to their settled values without crossing them. XSU3 now watches the core
+node, so the kick lets go as soon as the core conducts, and the overshoot is
+under 0.03 % at every corner.
+
+A 100 mV step on VDDA in 1 ns moved the PB unit current by 14.6 to 22.7 %.
+PB followed only about 80 % of the step because a large share of its
+capacitance (wire and gate overlap) goes to ground. XCFP went from W=4 L=3 to
+W=12 L=10 (0.75 pF) and XRFP from 105 to 41 kOhm, which keeps the line's time
+constant near 40 ns. The largest excursion is now 7.9 % (ss_cold).
+
+Both changes slow the wake. READY rises 0.70 to 0.89 us after EN instead of
+0.62 to 0.81 us, the bias start-up figure at its worst corner rose from 0.40
+to 0.52 us, and the wake figure at ss_hot from 0.80 to 0.87 us.
+
+17. Comparator slewed its idle node from VDDA
+=============================================
+At ss_cold and the 50 mV setting the delay was 9.03 ns, 5.4 ns of it in
+the comparator. Its idle node sat 16 mV under VDDA and had to fall about
+0.65 to 0.85 V before the cross-coupled load conducted, while the held
+cross-coupled device kept sourcing current into it. A pair of clamps now
+holds the idle node near VDDA less the Vsg of a replica diode at a low
+current density, so regeneration starts after a short fall. The pair and
+loads were also cut to a quarter of their area (W=8 L=0.5 and W=2 L=0.5),
+which the switched hysteresis current allows. The delay at ss_cold and the
+50 mV setting fell to 4.8 ns on the schematic.
+
+18. Plain diode clamps between CP and CN removed the hysteresis when hot
+========================================================================
+A diode-connected pfet_01v8_lvt from each comparator node to the other
+held the idle node one threshold above the other node. At ff_hot that
+threshold is about 0.3 V and the clamp still conducted at the trip, so the
+hysteresis at the 5 mV setting fell from 2.09 to 1.02 mV (ff_hot) and to
+0.05 mV with clamps biased from VDDA. The clamps now take their gate from a
+replica line KG whose diodes run at a tenth of the clamps' density, so they
+are off at the trip.
+
+19. Hysteresis spread with load mismatch and over corners
+=========================================================
+With the hysteresis set by the comparator's load ratio, 30 trimmed
+mismatch samples at tt gave 2.35 to 4.28 mV at the 5 mV setting, and ff_hot
+gave 2.09 mV, because the window follows the ratio's mismatch and the loads'
+inversion level. No ratio met both the 2 mV floor at ff_hot and a release
+point 1 mV above the baseline in every trimmed sample. The hysteresis now
+comes from a current IH, two stacks of three NB units, that the output
+stage steers into DN during a hit. It lowers the falling trip by IH/gin and
+leaves the rising trip where it was. The comparator keeps a load ratio of
+1.1 so that it regenerates.
+
+20. A long hysteresis device did not scale its current
+======================================================
+An IH device of W=2 L=2 on the NB line gave 0.7 of an NB unit, not 0.5,
+because the threshold of nfet_01v8 changes with L at these lengths. IH is
+built from stacks of the NB unit itself.
+
+21. Output stage fired before the comparator regenerated
+========================================================
+With the small load ratio the comparator's CP rises a little as the pair
+steers, and in one mismatch sample the first output stage (pfet W=9.4,
+tripping at about 2 uA per square) fired on that rise. The hysteresis
+current then switched in while CP and CN were still level, and HIT gave a
+short glitch before its real edge. The stage's pfet was widened to W=20, so
+it trips at about 1 uA per square, well inside the clamped swing.
+
+22. Operating point of the hysteresis loop
+==========================================
+With IH steered by the output stage, the loop from DN through the
+comparator and back is bistable, and ngspice's .op failed at ss_cold and
+fell back to a transient operating point. The simulator's direct iteration
+limit itl1 was raised to 1000 in the sign-off options, which converges at
+every corner without the fallback.
+
+23. Comparator tail starved at low common mode
+==============================================
+With the smaller comparator pair, its gates need about 0.6 V at ss_cold,
+and at code 0 with the 50 mV setting both shift nodes sat low, so OP and ON
+were near 0.63 V and the tail node at 0.03 V. The starved comparator let CP
+drift up until the output stage fired with IN at the baseline, and the
+hysteresis current then held HIT high. All of GT's and GD's standing
+current is now returned at GP and GN by a wide pfet mirror of low Vdsat
+(PB units lost their headroom there and broke the trim's monotonicity),
+which lifts OP and ON by about 0.12 V. The tail then sits at 0.09 V at
+code 0 and 0.14 V at code 32 (ss_cold, 50 mV, IN at the trip).
+
+24. Trim search on balance points
+=================================
+The trim search and the trim sweep took each code's threshold from the
+input at which OP equals ON, found by two .op points. With the hysteresis
+current the channel is bistable near its trip, so an .op could land in
+either state, and the trimmed trips at 20 mV spread from 16.4 to 24.0 mV
+over 30 samples. Both benches now take each code's rising trip from a short
+ramp of 20 mV/us that starts well below the hysteresis band, each ramp
+centred one nominal step from its neighbour's trip. A DC sweep was tried
+first and was far too slow, because ngspice fell back to gmin stepping at
+every point.
+
+25. Bench check of the comparator's state
+=========================================
+Every deck checked that CP and CN were more than 0.5 V apart before its
+stimulus. With the swing clamps the idle difference is 0.2 to 0.5 V by
+design, so the check now asks that CN sits at least 0.2 V above CP, which
+also checks the sign of the state.
+=======
+26. VDDD current with split supplies
+====================================
+
+With VDDA at 1.62 V and VDDD at 1.98 V at ff_hot, VDDD drew 6.2 uA awake with
+HIT low. HB, a VDDA-level signal, drove the pfet of the HIT driver on VDDD,
+whose gate was left 0.36 V below its source, so the device was half on. A
+cross-coupled level shifter on VDDD now takes HA and HB, which drive nfets
+only, and just its own outputs drive VDDD gates. HA and HB are gated by READY,
+so asleep the shifter holds HIT low whichever supply is higher. VDDD draws
+under 1 nA at rest at ff_hot with the supplies at either end of their range.
+
+27. First stage floating in power-down
+======================================
+
+Asleep at ff_hot and 85 C the channel drew 3.56 uA, against a limit of 2 uA.
+With NB at VSS both XMAP and its sinks are off, so FA floated near 0.47 V and
+held XMLN2 half on, which drew 3.1 uA from VDDA through the restorer's
+pull-up, and the FB inverter drew 0.2 uA more. A pfet gated by READY (XMAS)
+now holds FA at VDDA while READY is low, which leaves the logic nodes of the
+output stage at the rails and the restorer in its idle state. Holding FA at VR
+instead leaves the lvt pfet of the FB inverter at zero gate voltage, and that
+device then leaked up to 0.86 uA at ff_hot. While NB is up before READY, XMAS
+also lifts VR through XMAP, by 60 mV at ss_cold, and VR settles within 20 ns
+of READY. Pfets that are off at rest now have L of at least 0.25 um. The
+channel draws under 0.2 uA asleep at ff_hot.
+
+28. Output stage slow at ss_hot
+===============================
+
+At the 50 mV setting the delay was 9.08 ns at ss_hot and 8.23 ns at ss_cold,
+and the output stage took about 4 ns of it from the crossing of CP and CN to
+HIT at ss_hot. The first stage (XMAP of W=20) tripped at 1 uA per um, late in
+the comparator's step, and CP rises only about 0.07 V/ns near its balance
+point, so every 0.1 V of trip level cost about 1 ns. The restorer's nfets,
+driven only to VR, had to overturn the cross-coupled pull-ups, so those were
+kept weak and the restorer took 0.8 ns. Wider pull-ups stop the restorer
+flipping at ss_cold.
+
+XMAP is now W=10, which trips at 2 uA per um. A width of 8 fired before CP
+crossed CN at ss_cold, so 10 was kept. Each pull-up of the restorer has a
+series pfet gated by its own side's input, which cuts it while that side's
+nfet pulls down, and the nfets are lvt. The restorer flips both ways at
+ss_cold with FA and FB 150 mV below their normal levels. HA is now the NOR of
+XL and the inverse of READY, one gate after the restorer, and the pfet of the
+FB inverter was widened to W=4 so that FB rises early in the fall of FA. The
+delay at the 50 mV setting is now 6.41 ns at ss_hot and 5.93 ns at ss_cold.
+
+29. Extracted core far slower than its schematic
 ================================================
 
 The first drawn core, extracted with capacitance only, took 12.0 ns from the
@@ -154,7 +320,7 @@ about 17 fF of its own on GP or GN. With DP on the bottom plate that load
 would fall on RL instead, which needs the plate order of XCSP and XCSN
 changed in the preamplifier's schematic.
 
-16. Extracted core still far slower after the comparator change
+30. Extracted core still far slower after the comparator change
 ===============================================================
 
 The core redrawn for the clamped comparator, the switched hysteresis current

@@ -133,26 +133,34 @@ XRDD12 DD11 GDD  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
 * -----------------------------------------------------------------------------
 * Standing current return
 * -----------------------------------------------------------------------------
-* Matched PB units hand back half of GT's and GD's standing 10 uA at GP and
-* GN, which lifts both shift nodes and the comparator's common mode, so RL can
-* be larger for gain. The signal currents are untouched.
-XMPP   GP   PB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=4   L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one PB unit, 5 uA
-XMPN   GN   PB   VDDA VDDA sky130_fd_pr__pfet_01v8     W=4   L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Matched pfets hand back all of GT's and GD's standing 10 uA at GP and GN,
+* which lifts both shift nodes and the comparator's common mode. With only
+* half returned the comparator's tail sat at 0.03 V at ss_cold with code 0
+* and the 50 mV setting. PB units ran out of headroom there (GP is then
+* within 0.2 V of VDDA), so the return has its own wide, low-Vdsat mirror.
+XMPD   PK   PK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=16  L=1    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ return diode, 5 uA at a low Vdsat
+XMPS   PK   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ one NB unit
+XMPP1  GP   PK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=16  L=1    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two copies a side, 10 uA
+XMPP2  GP   PK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=16  L=1    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPN1  GN   PK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=16  L=1    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPN2  GN   PK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=16  L=1    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * -----------------------------------------------------------------------------
 * Switched hysteresis current
 * -----------------------------------------------------------------------------
 * During a hit IH is drawn from DN, below RL, so ON drops at once and the
 * falling trip sits IH/gin under the rising one, which does not move. IH is
-* two stacks of three NB units, about 0.63 of a unit, so it tracks the pair's
+* two stacks of four NB units, about half a unit, so it tracks the pair's
 * tail over process; a longer device does not scale down with L at these
 * lengths. Otherwise IH is dumped from VDDA, so the NB line's load is steady.
-XHI1   HS   NB   HS1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NB units in series, a third each
+XHI1   HS   NB   HS1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NB units in series, a quarter each
 XHI2   HS1  NB   HS2  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHI3   HS2  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHI4   HS   NB   HS4  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second stack
-XHI5   HS4  NB   HS5  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHI6   HS5  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI3   HS2  NB   HS3  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI4   HS3  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI5   HS   NB   HS5  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second stack
+XHI6   HS5  NB   HS6  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI7   HS6  NB   HS7  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHI8   HS7  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHSN   DN   HA   HS   VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, little charge onto DN
 XHSD   VDDA HB   HS   VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
