@@ -37,10 +37,10 @@ set last  {CN ON DN GN}
 # Nets with a strap column of their own
 array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 47.65 VR 39.95}
 
-# The straps of these nets keep the columns on either side free. HB loads
-# the HIT driver all the way up to the hysteresis switches, and CP and CN
-# would couple across neighbouring straps.
-set alone {HB CP CN}
+# The straps of these nets keep the columns on either side free. HA and HB
+# climb from the output stage all the way up to the hysteresis switches,
+# and CP and CN would couple across neighbouring straps.
+set alone {HA HB CP CN}
 
 set rowtop  0.0       ;# top of the last row
 set lastkind {}       ;# wells at the top of the last row
@@ -277,43 +277,59 @@ proc strip {name chains {x ""}} {
 # -----------------------------------------------------------------------------
 # Every row takes its gates from the channel above and hands its outputs to
 # the channel below, so each stage's output meets the next stage's gates in
-# one channel and needs no strap. Room is left below for the level shifter
-# to VDDD and the sleep pull-up.
-set rowtop 10.0
+# one channel and needs no strap. The pfets on VDDD keep to their own rows,
+# apart from the wells on VDDA.
 
 # HIT driver
 row up {
-    XMDP   p    2     0.15  1   HIT   HB     VDDD  VDDD
-    XMDN   n    1     0.15  1   HIT   HB     VSS   VSS
+    XMDP   p    3     0.25  2   VDDD  SA     HIT   VDDD
+    XMDN   n    1     0.15  1   HIT   SA     VSS   VSS
+} 40.0
+
+# Level shifter to VDDD
+row up {
+    XMKPA  p    0.42  0.25  1   SA    SB     VDDD  VDDD
+    XMKPB  p    0.42  0.25  1   SB    SA     VDDD  VDDD
+    XMKB   n    1     0.15  1   SB    HB     VSS   VSS
+} 40.0
+
+# HB inverter and shifter input
+row up {
+    XHBP   p    0.84  0.15  1   HB    HA     VDDA  VDDA
+    XHBN   n    0.42  0.15  1   HB    HA     VSS   VSS
+    XMKA   n    1.5   0.15  1   SA    HA     VSS   VSS
 } 40.0
 
 # READY gate
 row up {
-    XMGP2  p    1     0.15  1   HB    READY  VDDA  VDDA
-    XMGP1  p    1     0.15  1   HB    XH     VDDA  VDDA
-    XMGN1  n    1     0.15  1   HB    XH     GX    VSS
-    XMGN2  n    1     0.15  1   GX    READY  VSS   VSS
-} 39.4
+    XMGP1  p    2     0.25  2   VDDA  RB     GX    VDDA
+    XMGP2  p    3     0.15  1   HA    XL     GX    VDDA
+    XMGN1  n    0.42  0.15  1   HA    XL     VSS   VSS
+    XMGN2  n    0.42  0.15  1   HA    RB     VSS   VSS
+} 38.0
 
-# Level restorer
+# Level restorer and READY inverter
 row up {
-    XMLN1a n    2     0.15  1   XL    FB     VSS   VSS
-    XMLN1b n    2     0.15  1   XL    FB     VSS   VSS
-    XMLP2  p    0.84  0.5   1   XH    XL     VDDA  VDDA
-    XMLP1  p    0.84  0.5   1   XL    XH     VDDA  VDDA
+    XMRP   p    0.42  0.25  1   RB    READY  VDDA  VDDA
+    XMLS1  p    0.42  0.15  1   LS1   FB     VDDA  VDDA
+    XMLP1  p    0.42  0.25  1   XL    XH     LS1   VDDA
+    XMLP2  p    0.42  0.25  1   XH    XL     LS2   VDDA
+    XMLN1  nl   2     0.15  1   XL    FB     VSS   VSS
+    XMRN   n    0.42  0.15  1   RB    READY  VSS   VSS
 } 36.0
 
 # Second stage
 row up {
-    XMBP   pl   2     0.35  1   FB    FA     VR    VR
+    XMBP   pl   2     0.35  2   VR    FA     FB    VR
     XMBN   n    0.42  0.15  1   FB    FA     VSS   VSS
-    XMLN2a n    2     0.15  1   XH    FA     VSS   VSS
-    XMLN2b n    2     0.15  1   XH    FA     VSS   VSS
+    XMLN2  nl   1     0.15  1   XH    FA     VSS   VSS
+    XMLS2  p    0.42  0.15  1   LS2   FA     VDDA  VDDA
 } 36.0
 set vrstages $rowtop
 
-# First stage
+# First stage and sleep hold
 row up {
+    XMAS   p    0.42  0.25  1   FA    READY  VDDA  VDDA
     XMAP   pl   5     1     4   VR    FO     FA    VR
     XMAN   n    2     1     4   VSS   NB     FA    VSS
 } 33.0
@@ -337,14 +353,14 @@ row down {
     XKB1   pl   2     0.5   5   KA    KA     VDDA  VDDA
     dummy  pl   1     0.5   1   VDDA  VDDA   VDDA  VDDA
     XMLPa  pl   1     0.5   1   CP    CP     VDDA  VDDA
-    XMXNa  pl   1.1   0.5   1   CN    CP     VDDA  VDDA
-    XMXPa  pl   1.1   0.5   1   CP    CN     VDDA  VDDA
+    XMXNa  pl   1     0.5   1   CN    CP     VDDA  VDDA
+    XMXPa  pl   1.2   0.5   1   CP    CN     VDDA  VDDA
     XMLNa  pl   1     0.5   1   CN    CN     VDDA  VDDA
     XKP    pl   1.4   0.4   1   CP    KG     CN    VDDA
     XKN    pl   1.4   0.4   1   CN    KG     CP    VDDA
     XMLNb  pl   1     0.5   1   CN    CN     VDDA  VDDA
-    XMXPb  pl   1.1   0.5   1   CP    CN     VDDA  VDDA
-    XMXNb  pl   1.1   0.5   1   CN    CP     VDDA  VDDA
+    XMXPb  pl   1.2   0.5   1   CP    CN     VDDA  VDDA
+    XMXNb  pl   1     0.5   1   CN    CP     VDDA  VDDA
     XMLPb  pl   1     0.5   1   CP    CP     VDDA  VDDA
     dummy  pl   1     0.5   1   VDDA  VDDA   VDDA  VDDA
     XKB2   pl   2     0.4   7   KG    KG     KA    VDDA
@@ -382,8 +398,9 @@ strip RFIELDN {
 
 # Input pair, GT and GD: one lvt unit (W=16 as four fingers of 4) in a
 # common-centroid array of two rows around the followers. The hysteresis
-# switches and the HA inverter sit beside the array, where XHSN meets DN in
-# the channel above; only HB comes up from the output stage.
+# switches and one stack of the current sit beside the array, where XHSN
+# meets DN in the channel above, and the other stack beside the followers;
+# HA and HB come up from the output stage.
 row down {
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
     XMRF3  nl   4     0.5   4   TAIL  VBL    DP    VSS
@@ -393,14 +410,12 @@ row down {
     XMIN4  nl   4     0.5   4   TAIL  INP    DN    VSS
     XMRF4  nl   4     0.5   4   TAIL  VBL    DP    VSS
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
-    XMPN   p    2     1     2   VDDA  PB     GN    VDDA
-    XHAP   p    0.84  0.15  1   HA    HB     VDDA  VDDA
-    XHAN   n    0.42  0.15  1   HA    HB     VSS   VSS
     XHSD   n    0.42  0.15  1   VDDA  HB     HS    VSS
     XHSN   n    0.42  0.15  1   DN    HA     HS    VSS
-    XHI4   n    2     1     1   HS    NB     HS4   VSS
-    XHI5   n    2     1     1   HS4   NB     HS5   VSS
-    XHI6   n    2     1     1   HS5   NB     VSS   VSS
+    XHI5   n    2     1     1   HS    NB     HS5   VSS
+    XHI6   n    2     1     1   HS5   NB     HS6   VSS
+    XHI7   n    2     1     1   HS6   NB     HS7   VSS
+    XHI8   n    2     1     1   HS7   NB     VSS   VSS
 }
 
 row up {
@@ -420,7 +435,8 @@ row up {
     XMSN4  n    2     1     1   ON    NB     VSS   VSS
     XHI1   n    2     1     1   HS    NB     HS1   VSS
     XHI2   n    2     1     1   HS1   NB     HS2   VSS
-    XHI3   n    2     1     1   HS2   NB     VSS   VSS
+    XHI3   n    2     1     1   HS2   NB     HS3   VSS
+    XHI4   n    2     1     1   HS3   NB     VSS   VSS
 }
 
 row up {
@@ -432,7 +448,15 @@ row up {
     XMRF2  nl   4     0.5   4   TAIL  VBL    DP    VSS
     XMIN2  nl   4     0.5   4   TAIL  INP    DN    VSS
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
-    XMPP   p    2     1     2   VDDA  PB     GP    VDDA
+}
+
+# Standing current return: its diode, its NB unit and two W=16 copies a
+# side, each side as one device of eight fingers with GP and GN inside.
+row down {
+    XMPS   n    2     1     1   PK    NB     VSS   VSS
+    XMPD   p    4     1     4   VDDA  PK     PK    VDDA
+    XMPP   p    4     1     8   VDDA  PK     GP    VDDA
+    XMPN   p    4     1     8   VDDA  PK     GN    VDDA
 }
 
 # The reference side's shift network under XCSP, then the idle drains and
