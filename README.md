@@ -135,8 +135,8 @@ The size of the drawn core is given below.
 | Figure | Value |
 |--------|-------|
 | Width | 57.7 um |
-| Height | 181.7 um |
-| Area | 10,488 um2 |
+| Height | 211.2 um |
+| Area | 12,194 um2 |
 
 `signoff/strobe_core.toml` checks the core's DRC and LVS and its delay at the
 20 mV setting after extraction, with the mux, bias cell and DAC simulated as
