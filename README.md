@@ -12,7 +12,11 @@ The threshold is not applied at the input. The threshold transconductor pulls
 a current through the shift resistor in front of one source follower of the
 preamplifier, and the trim transconductor does the same in front of the
 other, so the threshold is a level shift inside the preamplifier that tracks
-the input pair over process, supply and temperature.
+the input pair over process, supply and temperature. The hysteresis is set
+the same way: during a hit the output stage steers a copy of the bias unit
+current into the input side's load node, which lowers the falling trip by
+that current over the pair's transconductance and leaves the rising trip,
+the threshold, where it was.
 
 ## Block diagram
 
@@ -33,9 +37,9 @@ level is `strobe_channel`. The blocks are listed in the table below.
 | `strobe_mux` | two transmission gates, IN or TP to INP under TEST, with slow make-before-break select lines |
 | `strobe_bias` | constant-gm core with start-up and power-down, a temperature-flat reference for the trim string (PR), RC-filtered NB, PB and PR lines, and the wake timer that raises READY |
 | `strobe_dac` | 64 res_high_po segments centred on VBL, a binary tap tree, equal RC filters on VDAC and VMID |
-| `strobe_preamp` | nfet_01v8_lvt pair on res_high_po loads, shift resistors RS bypassed by CS, threshold transconductor GT, degenerated trim transconductor GD, lvt followers |
-| `strobe_comparator` | nfet_01v8_lvt pair on cross-coupled pfet_01v8_lvt loads |
-| `strobe_output` | nfet follower and its replica, a stage on the replica's supply, a restorer and READY gate on VDDA, and the HIT driver on VDDD |
+| `strobe_preamp` | nfet_01v8_lvt pair on res_high_po loads, shift resistors RS bypassed by CS, threshold transconductor GT, degenerated trim transconductor GD, lvt followers, the standing-current return and the steered hysteresis current |
+| `strobe_comparator` | nfet_01v8_lvt pair on cross-coupled pfet_01v8_lvt loads, with swing clamps biased from a replica |
+| `strobe_output` | nfet follower and its replica, a stage on the replica's supply, a contention-free restorer and READY gate on VDDA giving HA and HB, a level shifter to VDDD and the HIT driver |
 | `strobe_counter` | not built yet: a 7-bit saturating hit counter on sky130_fd_sc_hd, cleared while TEST is low |
 
 ## Bias lines
