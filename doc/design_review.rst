@@ -265,8 +265,9 @@ models. The findings that held are listed in the table below.
    * - G4
      - A restorer with pull-ups 6 times wider stops flipping at ss_cold.
      - serious
-     - See the output stage's entries in doc/failures.rst.
-     - delay and channel benches at ss_cold.
+     - Contention-free restorer: series pfets gated by FA and FB cut each
+       pull-up while its side's nfet pulls down (doc/failures.rst, entry 28).
+     - delay and channel benches at every corner.
    * - G5
      - The comparator's own hysteresis is 0.37 to 0.74 mV input-referred,
        not about 1 mV.
