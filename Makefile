@@ -2,12 +2,15 @@
 # Makefile    ninth-strobe main run and test run
 # =============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
+MAGIC      ?= magic
+PDK_ROOT   ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel stimulus stimulus-check setup test pytest signoff pending clean
+.PHONY: all channel stimulus stimulus-check layout plot setup test pytest signoff pending clean
 
 all: channel
 
@@ -16,6 +19,21 @@ all: channel
 # -----------------------------------------------------------------------------
 channel: stimulus
 	$(SIGNOFF) sim signoff/strobe.toml channel --corner tt
+
+# -----------------------------------------------------------------------------
+# Drawn core, built from its script and never committed
+# -----------------------------------------------------------------------------
+layout: build/gds/strobe_core.gds
+
+build/gds/strobe_core.gds: layout/strobe_core.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/strobe_core.tcl
+
+# The plot for the datasheet is committed with its generator; $(PYTHON_EXE)
+# must have the klayout module.
+plot: doc/strobe_core_layout.png
+
+doc/strobe_core_layout.png: build/gds/strobe_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 400
 
 # -----------------------------------------------------------------------------
 # Generated bench inputs

@@ -294,3 +294,90 @@ ss_cold with FA and FB 150 mV below their normal levels. HA is now the NOR of
 XL and the inverse of READY, one gate after the restorer, and the pfet of the
 FB inverter was widened to W=4 so that FB rises early in the fall of FA. The
 delay at the 50 mV setting is now 6.41 ns at ss_hot and 5.93 ns at ss_cold.
+
+29. Extracted core far slower than its schematic
+================================================
+
+The first drawn core, extracted with capacitance only, took 12.0 ns from the
+crossing to HIT at tt and the 20 mV setting, against 6.0 ns for its schematic
+without wire loads. The figures in this entry come from ``signoff sim`` runs
+of signoff/strobe_core.toml on the extracted core. Removing each group of
+extracted capacitors in turn traced about 2 ns each to GP and GN, to CP and
+CN and to the output stage's nodes, and 0.5 ns to OP and ON. A capacitance from
+GP or GN to any node but DP divides the step that CS passes, and the bench's
+input step is six times its 10 mV overdrive, so one percent of CS costs about
+six percent of the overdrive. The first floorplan routed each of these nets
+over about 100 um, ran GP and GN side by side, and laid XCSP's bottom plate
+over tracks of the input side.
+
+Each MIM now lies over its own side's RL and RS, with the input array and the
+followers between the two capacitors. GP and GN take opposite ends of every
+channel and separate straps, OP and ON reach the comparator pair in one
+channel, and the pair's and the loads' drains meet in one channel. The
+extracted delay fell to 10.2 ns at tt, 12.6 ns at ss_cold, 12.0 ns at ss_hot
+and 8.6 ns at ff_hot, which still misses the 8 ns row. Each bottom plate puts
+about 17 fF of its own on GP or GN. With DP on the bottom plate that load
+would fall on RL instead, which needs the plate order of XCSP and XCSN
+changed in the preamplifier's schematic.
+
+30. Extracted core still far slower after the comparator change
+===============================================================
+
+The core redrawn for the clamped comparator, the switched hysteresis current
+and the swapped MIM plates took 7.24 ns at tt and the 20 mV setting, and
+8.41 ns at ss_cold and the 50 mV setting, against 3.39 ns and 3.85 ns for the
+schematic. Removing groups of extracted capacitors from the deck written by
+``signoff sim`` traced 2.65 ns at ss_cold to the output stage's nodes, 1.2 ns
+to CP and CN, 1.0 ns to DP and DN and 0.5 ns to GP and GN. The output stage
+had its pfets and nfets in two rows that faced away from each other, so every
+node of its chain crossed both rows on a strap. HA and HB climbed to the
+preamplifier on neighbouring straps and had 12 fF between them.
+
+Each row of the output stage now takes its gates from the channel above and
+hands its outputs to the channel below. The HA inverter sits beside the
+switch it drives, so only HB climbs, and the straps of HB, CP and CN keep
+their neighbouring columns free. Channels are sized by their distinct nets,
+where a net on both sides used to count twice. Fast nodes take the inner
+stripes of multi-finger devices (the input array's drains, the PB returns,
+XMAP's drain and the sinks on FA and FO), and XCR moved beside the stages on
+VR, which removed VR's strap through the whole core. The extracted delay fell
+to 5.55 ns at tt and 6.60 ns at ss_cold and 50 mV, and at 20 mV to 6.47 ns at
+ss_cold, 6.87 ns at ss_hot and 4.96 ns at ff_hot.
+
+With every extracted capacitor removed the core takes 3.73 ns at ss_cold and
+50 mV, so the remaining difference is wiring. The table below gives each
+group's extracted capacitance and the delay saved at ss_cold and 50 mV when
+the group is removed alone.
+
+==========================  =============================  ===========
+Nets                        Extracted capacitance          Delay saved
+==========================  =============================  ===========
+CP, CN, KG, KA              21.5, 17.0, 17.1, 15.7 fF      0.91 ns
+XH, XL, FB                  6.4, 5.4, 3.3 fF               0.64 ns
+FO, FA                      14.7, 8.1 fF                   0.38 ns
+HB                          15.3 fF                        0.33 ns
+DP, DN                      76, 83 fF                      0.74 ns
+GP, GN                      18, 25 fF                      0.27 ns
+OP, ON                      29.2, 31.8 fF                  0.17 ns
+==========================  =============================  ===========
+
+The figures for DP, DN, GP and GN leave out the 83 and 87 fF that lie across
+CS. XH costs about 70 ps for each fF, because only the restorer's weak
+pull-up XMLP2 charges it. Most of the wiring on these nets is the metal1
+stubs from the pins to their tracks, so the next gain needs shorter rows and
+channels around CP, CN, XH and XL. DP and DN carry 34 and 41 fF to the
+supplies, which now includes the bottom plates' share.
+
+31. Split comparator loads move the trip on the extracted core
+==============================================================
+
+The layout draws each comparator load as two fingers (1.0 um for the diodes
+and XMXN, 1.2 um for XMXP) to interdigitate them, while the schematic has
+single devices of 2.0 and 2.4 um. The kit's models give narrow devices
+another threshold and mobility, so the extracted load ratio differs from the
+schematic's. On the extracted core at tt and the 5 mV setting the rising
+trip moved 1.8 mV low and the hysteresis fell to 0.84 mV, because the
+comparator's own window, set by that ratio, went negative. The fix is to
+write the schematic with the drawn fingering and set the ratio again on it;
+until then the channel benches simulate the schematic core
+(signoff/pending).

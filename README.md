@@ -103,6 +103,45 @@ Rows not yet met, and parts not yet built, are listed with their figures in
 `signoff/pending`, which CI prints. While any row stands there the verdict is
 at best SIGNOFF OPEN, and the channel is not signed off.
 
+## Layout
+
+The core is drawn by one Magic script, `layout/strobe_core.tcl`, from the
+kit's device generators. `make layout` runs it and writes
+`build/gds/strobe_core.gds`, which is never committed, and `make plot`
+renders `doc/strobe_core_layout.png` from it. The script needs Magic 8.3, and
+the plot a Python with the klayout module (`PYTHON_EXE`).
+
+Devices are placed in rows from the bottom up: the output stage, then the
+comparator, then the preamplifier. Each row of the output stage takes its
+gates from the channel above it and hands its outputs to the channel below.
+The comparator's loads are split in halves and mirrored about the swing
+clamps, and the pair lies above them as an ABBA array. The input pair, GT and
+GD form one common-centroid array of the lvt unit with dummies, on either side
+of the followers, which sit in their own p-wells over deep n-well. Every
+res_high_po segment of the preamplifier is the RL unit, and XCSP and XCSN lie
+over their own side's RL and RS, with the bottom plate on DP and DN. The
+comparator and the output stage are tables of one line a device, so a device
+is added or resized by editing its row.
+
+The size of the drawn core is given below.
+
+| Figure | Value |
+|--------|-------|
+| Width | 57.7 um |
+| Height | 211.2 um |
+| Area | 12,194 um2 |
+
+The drawn core is not yet part of the sign-off, and the channel benches
+simulate the schematic core with its estimated wire loads. The script was
+checked with `signoff run` of a configuration of kind analog against the
+core's schematic without those wire loads: DRC clean, LVS matched, and the
+planted follower-well slip caught by LVS. On that extracted core the delay at
+ss_cold and the 50 mV setting was 6.47 ns, but the comparator's split loads
+take another ratio than the schematic's single devices, and the hysteresis at
+tt and the 5 mV setting fell to 0.84 mV (`doc/failures.rst`, entry 31). The
+schematic will take the drawn fingering before the core's layout key is
+given; signoff/pending lists this.
+
 ## Required tools
 
 | Tool | Use |
