@@ -381,3 +381,13 @@ comparator's own window, set by that ratio, went negative. The fix is to
 write the schematic with the drawn fingering and set the ratio again on it;
 until then the channel benches simulate the schematic core
 (signoff/pending).
+
+32. Return mirror divides the fast gain
+=======================================
+
+The wide pfet mirror that returns GT's and GD's standing current (entry 23)
+hangs its drains on GP and GN, so its capacitance divides the step that CS
+passes, and the gain from IN to OP - ON at 5 MHz fell 3.9 to 4.5 % below the
+gain at 10 kHz at the four corners, against 2 % with PB units there. The
+own row gain_flatness is missed and listed in signoff/pending. A return of
+lower capacitance, or one taken at DP and DN, is the next step.
