@@ -69,35 +69,29 @@ exists.
 ## Results
 
 The table below gives the worst figure of each row from one whole run of
-`signoff run signoff/strobe.toml` on this version of the schematic (no block
-is drawn or extracted yet). The corners are tt, ss_cold, ss_hot and ff_hot of
-`signoff/strobe.limits.toml`; rows with samples ran 30 fixed-seed mismatch
-samples at tt.
+`signoff run signoff/strobe.toml` on the schematic with its estimated wire
+loads (the drawn core is not yet in the sign-off; see Layout). The corners
+are tt, ss_cold, ss_hot and ff_hot of `signoff/strobe.limits.toml`; rows with
+samples ran 30 fixed-seed mismatch samples at tt.
 
 | Row | Limit | Worst, schematic | Where | Status |
 |-----|-------|------------------|-------|--------|
-| delay | at most 8 ns | 9.03 ns | ss_cold, 50 mV | missed (tt 6.8 to 7.5 ns) |
-| hysteresis | 2 to 10 mV | 2.09 mV | ff_hot, 5 mV | met |
-| hysteresis_mismatch | 2 to 10 mV | 2.35 mV | tt, 5 mV, sample 4 | met |
-| trim_error | at most 3 mV | 2.95 mV | tt, sample 13 | met |
-| trim_inside | codes 1 to 62 | 22 to 37 | tt, 30 samples | met |
-| noise | at most 250 uV | 192 uV | ss_hot | met |
-| wake | at most 1 us | 0.80 us | ss_hot | met |
-| power | at most 600 uW | 563 uW | tt | met |
-| sleep_current | at most 2 uA | 1.88 uA | ff_hot, 85 C | met |
-| trim_monotonic | step at least 0 | 1.11 mV | ff_hot | met |
-| trim_down, trim_up | at least 20 mV | 36.3 mV, 38.9 mV | ff_hot | met |
-| function | 0 errors | 0 | every corner | met |
-| function_full | 0 errors | 0 | tt | met |
-| function_mismatch | 0 false hits | 2 | tt, sample 27 | missed in 1 of 30 samples |
-| startup | at most 1 us | 0.40 us | ss_cold | met |
-| offset_sigma (stretch) | none | 5.04 mV | tt, 30 samples | printed |
-| gain_flatness (own) | at most 2 % | 1.22 % | ss_cold | met |
-| release_margin (own) | at least 1 mV | 1.35 mV | ss_hot, 5 mV | met |
-| mux_glitch (own) | at most 2 mV | 0.70 mV | ff_hot | met |
-| trim_step_flat (own) | at most 10 % | 0.50 % | ff_hot | met |
+| delay | at most 8 ns | 4.52 ns | ss_hot, 50 mV | met (3.1 to 4.5 ns) |
+| hysteresis | 2 to 10 mV | 2.50 mV | ss_cold, 5 mV | met (up to 3.6 mV) |
+| hysteresis_mismatch | 2 to 10 mV | 2.51 mV | tt, 5 mV | met (2.51 to 2.70 mV) |
+| trim_error | at most 3 mV | 2.80 mV | tt, sample 13 | met |
+| noise | at most 250 uV | 202 uV | ss_hot | met |
+| wake | at most 1 us | 0.88 us | ss_hot | met |
+| power | at most 600 uW | 589 uW | tt | met |
+| sleep_current | at most 2 uA | 0.065 uA | ff_hot, 85 C | met |
+| function_mismatch | 0 false hits | 0 | tt, 30 samples | met |
+| release_trimmed (own) | at least 1 mV | 1.6 mV | tt, 30 samples | met |
+| gain_flatness (own) | at most 2 % | 4.5 % | ss_hot | missed, see signoff/pending |
 
-The model, counter, flow and layout rows are not built yet.
+The remaining rows of the run (trim sweep, channel benches, start-up, bias
+loops, mux and the split-supply rows) are printed by `make test`. The
+extracted delay of an earlier drawing is given in the Layout section. The
+model, counter and flow rows are not built yet.
 
 Rows not yet met, and parts not yet built, are listed with their figures in
 `signoff/pending`, which CI prints. While any row stands there the verdict is
