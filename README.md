@@ -86,10 +86,14 @@ samples ran 30 fixed-seed mismatch samples at tt.
 | sleep_current | at most 2 uA | 0.065 uA | ff_hot, 85 C | met |
 | function_mismatch | 0 false hits | 0 | tt, 30 samples | met |
 | release_trimmed (own) | at least 1 mV | 1.6 mV | tt, 30 samples | met |
+| trim_monotonic | step at least 0 | 1.12 mV | ff_hot | met |
+| trim_down, trim_up | at least 20 mV | 36.3 mV, 38.4 mV | ff_hot | met |
+| function | 0 errors | 0 | every corner | met |
+| startup | at most 1 us | 0.52 us | ss_hot | met |
 | gain_flatness (own) | at most 2 % | 4.5 % | ss_hot | missed, see signoff/pending |
 
-The remaining rows of the run (trim sweep, channel benches, start-up, bias
-loops, mux and the split-supply rows) are printed by `make test`. The
+The remaining rows of the run (the long channel sequence, the bias loops,
+the mux and the split-supply rows) are printed by `make test`. The
 extracted delay of an earlier drawing is given in the Layout section. The
 model, counter and flow rows are not built yet.
 
