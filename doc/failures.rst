@@ -247,7 +247,7 @@ Every deck checked that CP and CN were more than 0.5 V apart before its
 stimulus. With the swing clamps the idle difference is 0.2 to 0.5 V by
 design, so the check now asks that CN sits at least 0.2 V above CP, which
 also checks the sign of the state.
-=======
+
 26. VDDD current with split supplies
 ====================================
 
