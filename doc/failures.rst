@@ -247,7 +247,7 @@ Every deck checked that CP and CN were more than 0.5 V apart before its
 stimulus. With the swing clamps the idle difference is 0.2 to 0.5 V by
 design, so the check now asks that CN sits at least 0.2 V above CP, which
 also checks the sign of the state.
-=======
+
 26. VDDD current with split supplies
 ====================================
 
@@ -367,3 +367,27 @@ pull-up XMLP2 charges it. Most of the wiring on these nets is the metal1
 stubs from the pins to their tracks, so the next gain needs shorter rows and
 channels around CP, CN, XH and XL. DP and DN carry 34 and 41 fF to the
 supplies, which now includes the bottom plates' share.
+
+31. Split comparator loads move the trip on the extracted core
+==============================================================
+
+The layout draws each comparator load as two fingers (1.0 um for the diodes
+and XMXN, 1.2 um for XMXP) to interdigitate them, while the schematic has
+single devices of 2.0 and 2.4 um. The kit's models give narrow devices
+another threshold and mobility, so the extracted load ratio differs from the
+schematic's. On the extracted core at tt and the 5 mV setting the rising
+trip moved 1.8 mV low and the hysteresis fell to 0.84 mV, because the
+comparator's own window, set by that ratio, went negative. The fix is to
+write the schematic with the drawn fingering and set the ratio again on it;
+until then the channel benches simulate the schematic core
+(signoff/pending).
+
+32. Return mirror divides the fast gain
+=======================================
+
+The wide pfet mirror that returns GT's and GD's standing current (entry 23)
+hangs its drains on GP and GN, so its capacitance divides the step that CS
+passes, and the gain from IN to OP - ON at 5 MHz fell 3.9 to 4.5 % below the
+gain at 10 kHz at the four corners, against 2 % with PB units there. The
+own row gain_flatness is missed and listed in signoff/pending. A return of
+lower capacitance, or one taken at DP and DN, is the next step.

@@ -12,7 +12,11 @@ The threshold is not applied at the input. The threshold transconductor pulls
 a current through the shift resistor in front of one source follower of the
 preamplifier, and the trim transconductor does the same in front of the
 other, so the threshold is a level shift inside the preamplifier that tracks
-the input pair over process, supply and temperature.
+the input pair over process, supply and temperature. The hysteresis is set
+the same way: during a hit the output stage steers a copy of the bias unit
+current into the input side's load node, which lowers the falling trip by
+that current over the pair's transconductance and leaves the rising trip,
+the threshold, where it was.
 
 ## Block diagram
 
@@ -33,9 +37,9 @@ level is `strobe_channel`. The blocks are listed in the table below.
 | `strobe_mux` | two transmission gates, IN or TP to INP under TEST, with slow make-before-break select lines |
 | `strobe_bias` | constant-gm core with start-up and power-down, a temperature-flat reference for the trim string (PR), RC-filtered NB, PB and PR lines, and the wake timer that raises READY |
 | `strobe_dac` | 64 res_high_po segments centred on VBL, a binary tap tree, equal RC filters on VDAC and VMID |
-| `strobe_preamp` | nfet_01v8_lvt pair on res_high_po loads, shift resistors RS bypassed by CS, threshold transconductor GT, degenerated trim transconductor GD, lvt followers |
-| `strobe_comparator` | nfet_01v8_lvt pair on cross-coupled pfet_01v8_lvt loads |
-| `strobe_output` | nfet follower and its replica, a stage on the replica's supply, a restorer and READY gate on VDDA, and the HIT driver on VDDD |
+| `strobe_preamp` | nfet_01v8_lvt pair on res_high_po loads, shift resistors RS bypassed by CS, threshold transconductor GT, degenerated trim transconductor GD, lvt followers, the standing-current return and the steered hysteresis current |
+| `strobe_comparator` | nfet_01v8_lvt pair on cross-coupled pfet_01v8_lvt loads, with swing clamps biased from a replica |
+| `strobe_output` | nfet follower and its replica, a stage on the replica's supply, a contention-free restorer and READY gate on VDDA giving HA and HB, a level shifter to VDDD and the HIT driver |
 | `strobe_counter` | not built yet: a 7-bit saturating hit counter on sky130_fd_sc_hd, cleared while TEST is low |
 
 ## Bias lines
@@ -65,35 +69,33 @@ exists.
 ## Results
 
 The table below gives the worst figure of each row from one whole run of
-`signoff run signoff/strobe.toml` on this version of the schematic (no block
-is drawn or extracted yet). The corners are tt, ss_cold, ss_hot and ff_hot of
-`signoff/strobe.limits.toml`; rows with samples ran 30 fixed-seed mismatch
-samples at tt.
+`signoff run signoff/strobe.toml` on the schematic with its estimated wire
+loads (the drawn core is not yet in the sign-off; see Layout). The corners
+are tt, ss_cold, ss_hot and ff_hot of `signoff/strobe.limits.toml`; rows with
+samples ran 30 fixed-seed mismatch samples at tt.
 
 | Row | Limit | Worst, schematic | Where | Status |
 |-----|-------|------------------|-------|--------|
-| delay | at most 8 ns | 9.03 ns | ss_cold, 50 mV | missed (tt 6.8 to 7.5 ns) |
-| hysteresis | 2 to 10 mV | 2.09 mV | ff_hot, 5 mV | met |
-| hysteresis_mismatch | 2 to 10 mV | 2.35 mV | tt, 5 mV, sample 4 | met |
-| trim_error | at most 3 mV | 2.95 mV | tt, sample 13 | met |
-| trim_inside | codes 1 to 62 | 22 to 37 | tt, 30 samples | met |
-| noise | at most 250 uV | 192 uV | ss_hot | met |
-| wake | at most 1 us | 0.80 us | ss_hot | met |
-| power | at most 600 uW | 563 uW | tt | met |
-| sleep_current | at most 2 uA | 1.88 uA | ff_hot, 85 C | met |
-| trim_monotonic | step at least 0 | 1.11 mV | ff_hot | met |
-| trim_down, trim_up | at least 20 mV | 36.3 mV, 38.9 mV | ff_hot | met |
+| delay | at most 8 ns | 4.52 ns | ss_hot, 50 mV | met (3.1 to 4.5 ns) |
+| hysteresis | 2 to 10 mV | 2.50 mV | ss_cold, 5 mV | met (up to 3.6 mV) |
+| hysteresis_mismatch | 2 to 10 mV | 2.51 mV | tt, 5 mV | met (2.51 to 2.70 mV) |
+| trim_error | at most 3 mV | 2.80 mV | tt, sample 13 | met |
+| noise | at most 250 uV | 202 uV | ss_hot | met |
+| wake | at most 1 us | 0.88 us | ss_hot | met |
+| power | at most 600 uW | 589 uW | tt | met |
+| sleep_current | at most 2 uA | 0.065 uA | ff_hot, 85 C | met |
+| function_mismatch | 0 false hits | 0 | tt, 30 samples | met |
+| release_trimmed (own) | at least 1 mV | 1.6 mV | tt, 30 samples | met |
+| trim_monotonic | step at least 0 | 1.12 mV | ff_hot | met |
+| trim_down, trim_up | at least 20 mV | 36.3 mV, 38.4 mV | ff_hot | met |
 | function | 0 errors | 0 | every corner | met |
-| function_full | 0 errors | 0 | tt | met |
-| function_mismatch | 0 false hits | 2 | tt, sample 27 | missed in 1 of 30 samples |
-| startup | at most 1 us | 0.40 us | ss_cold | met |
-| offset_sigma (stretch) | none | 5.04 mV | tt, 30 samples | printed |
-| gain_flatness (own) | at most 2 % | 1.22 % | ss_cold | met |
-| release_margin (own) | at least 1 mV | 1.35 mV | ss_hot, 5 mV | met |
-| mux_glitch (own) | at most 2 mV | 0.70 mV | ff_hot | met |
-| trim_step_flat (own) | at most 10 % | 0.50 % | ff_hot | met |
+| startup | at most 1 us | 0.52 us | ss_hot | met |
+| gain_flatness (own) | at most 2 % | 4.5 % | ss_hot | missed, see signoff/pending |
 
-The model, counter, flow and layout rows are not built yet.
+The remaining rows of the run (the long channel sequence, the bias loops,
+the mux and the split-supply rows) are printed by `make test`. The
+extracted delay of an earlier drawing is given in the Layout section. The
+model, counter and flow rows are not built yet.
 
 Rows not yet met, and parts not yet built, are listed with their figures in
 `signoff/pending`, which CI prints. While any row stands there the verdict is
@@ -138,17 +140,16 @@ The size of the drawn core is given below.
 | Height | 211.2 um |
 | Area | 12,194 um2 |
 
-`signoff/strobe_core.toml` checks the core's DRC and LVS and its delay at the
-20 mV setting after extraction, with the mux, bias cell and DAC simulated as
-schematics. The delay on the extracted core is given below against the 8 ns
-limit, with the schematic's for comparison. At ss_cold and the 50 mV setting
-the extracted core takes 6.60 ns and the schematic 3.85 ns. Entries 15 and 16
-of `doc/failures.rst` trace the difference.
-
-| Corner | tt | ss_cold | ss_hot | ff_hot |
-|--------|----|---------|--------|--------|
-| Delay at 20 mV, extracted core | 5.55 ns | 6.47 ns | 6.87 ns | 4.96 ns |
-| Delay at 20 mV, schematic | 3.39 ns | 3.92 ns | 4.12 ns | 3.26 ns |
+The drawn core is not yet part of the sign-off, and the channel benches
+simulate the schematic core with its estimated wire loads. The script was
+checked with `signoff run` of a configuration of kind analog against the
+core's schematic without those wire loads: DRC clean, LVS matched, and the
+planted follower-well slip caught by LVS. On that extracted core the delay at
+ss_cold and the 50 mV setting was 6.47 ns, but the comparator's split loads
+take another ratio than the schematic's single devices, and the hysteresis at
+tt and the 5 mV setting fell to 0.84 mV (`doc/failures.rst`, entry 31). The
+schematic will take the drawn fingering before the core's layout key is
+given; signoff/pending lists this.
 
 ## Required tools
 
