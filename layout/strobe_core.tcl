@@ -30,9 +30,11 @@ array set model {
 
 # The two sides of each differential node take the two ends of a channel
 # half, and their straps keep apart, because coupling between them counts
-# twice against the signal.
-set first {GP DP OP CP}
-set last  {CN ON DN GN}
+# twice against the signal. The inputs keep to the channel's edges and the
+# hysteresis controls to its middle, because 0.75 fF from HB to INP kicked
+# the input 1.6 mV at every hit.
+set first {GP DP OP CP INP VBL}
+set last  {CN ON DN GN HA HB}
 
 # Nets with a strap column of their own
 array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 47.65 VR 39.95}
@@ -351,18 +353,18 @@ row up {
 row down {
     XMCB1  p    2     1     2   VDDA  PB     CB    VDDA
     XKB1   pl   2     0.5   5   KA    KA     VDDA  VDDA
-    dummy  pl   1     0.5   1   VDDA  VDDA   VDDA  VDDA
-    XMLPa  pl   1     0.5   1   CP    CP     VDDA  VDDA
-    XMXNa  pl   1     0.5   1   CN    CP     VDDA  VDDA
-    XMXPa  pl   1.2   0.5   1   CP    CN     VDDA  VDDA
-    XMLNa  pl   1     0.5   1   CN    CN     VDDA  VDDA
+    dummy  pl   1.1   0.5   1   VDDA  VDDA   VDDA  VDDA
+    XMLPa  pl   1.1   0.5   1   CP    CP     VDDA  VDDA
+    XMXNa  pl   1.1   0.5   1   CN    CP     VDDA  VDDA
+    XMXPa  pl   1.32  0.5   1   CP    CN     VDDA  VDDA
+    XMLNa  pl   1.1   0.5   1   CN    CN     VDDA  VDDA
     XKP    pl   1.4   0.4   1   CP    KG     CN    VDDA
     XKN    pl   1.4   0.4   1   CN    KG     CP    VDDA
-    XMLNb  pl   1     0.5   1   CN    CN     VDDA  VDDA
-    XMXPb  pl   1.2   0.5   1   CP    CN     VDDA  VDDA
-    XMXNb  pl   1     0.5   1   CN    CP     VDDA  VDDA
-    XMLPb  pl   1     0.5   1   CP    CP     VDDA  VDDA
-    dummy  pl   1     0.5   1   VDDA  VDDA   VDDA  VDDA
+    XMLNb  pl   1.1   0.5   1   CN    CN     VDDA  VDDA
+    XMXPb  pl   1.32  0.5   1   CP    CN     VDDA  VDDA
+    XMXNb  pl   1.1   0.5   1   CN    CP     VDDA  VDDA
+    XMLPb  pl   1.1   0.5   1   CP    CP     VDDA  VDDA
+    dummy  pl   1.1   0.5   1   VDDA  VDDA   VDDA  VDDA
     XKB2   pl   2     0.4   7   KG    KG     KA    VDDA
     XMCB2  p    2     1     2   VDDA  PB     CB    VDDA
 } 16.0

@@ -27,14 +27,20 @@ XMCD   CB    CB  VSS   VSS sky130_fd_pr__nfet_01v8     W=8  L=0.5 ad=2.32 as=2.3
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-* The cross-coupled devices are only 1.1 times the diodes, enough to
-* regenerate and to hold the state until the preamp's switched hysteresis
-* current arrives. Most of the hysteresis is set there, because the load ratio
-* carries the loads' mismatch into it.
-XMLP   CP   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2   L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode, small node for speed
-XMLN   CN   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2   L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXP   CP   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.5 ad=0.7  as=0.7  pd=5.38 ps=5.38  $ cross-coupled, 1.2 times the diode, holds a hit
-XMXN   CN   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2   L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ equal to the diode, so the comparator itself adds nothing to the rising trip
+* The cross-coupled devices are 1.0 (XMXN) and 1.2 (XMXP) times the diodes,
+* enough to regenerate and to hold the state until the preamp's switched
+* hysteresis current arrives, while the rising trip stays on the balance
+* point. Each load is two fingers, as drawn. Fingers of 1.1 and 1.32 um lie
+* in one model bin, so the drawn ratio is the schematic's; at 1.0 um the
+* diodes fell into the next bin and the ratio moved.
+XMLPa  CP   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=1.1  L=0.5 ad=0.32 as=0.32 pd=2.78 ps=2.78  $ diode, small node for speed
+XMLPb  CP   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=1.1  L=0.5 ad=0.32 as=0.32 pd=2.78 ps=2.78
+XMLNa  CN   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=1.1  L=0.5 ad=0.32 as=0.32 pd=2.78 ps=2.78
+XMLNb  CN   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=1.1  L=0.5 ad=0.32 as=0.32 pd=2.78 ps=2.78
+XMXPa  CP   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=1.32 L=0.5 ad=0.38 as=0.38 pd=3.22 ps=3.22  $ 1.2 times the diode, holds a hit
+XMXPb  CP   CN   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=1.32 L=0.5 ad=0.38 as=0.38 pd=3.22 ps=3.22
+XMXNa  CN   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=1.1  L=0.5 ad=0.32 as=0.32 pd=2.78 ps=2.78  $ equal to the diode, adds nothing to the rising trip
+XMXNb  CN   CP   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=1.1  L=0.5 ad=0.32 as=0.32 pd=2.78 ps=2.78
 
 * -----------------------------------------------------------------------------
 * Swing clamps
