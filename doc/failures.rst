@@ -368,19 +368,22 @@ stubs from the pins to their tracks, so the next gain needs shorter rows and
 channels around CP, CN, XH and XL. DP and DN carry 34 and 41 fF to the
 supplies, which now includes the bottom plates' share.
 
-31. Split comparator loads move the trip on the extracted core
-==============================================================
-
-The layout draws each comparator load as two fingers (1.0 um for the diodes
-and XMXN, 1.2 um for XMXP) to interdigitate them, while the schematic has
-single devices of 2.0 and 2.4 um. The kit's models give narrow devices
-another threshold and mobility, so the extracted load ratio differs from the
-schematic's. On the extracted core at tt and the 5 mV setting the rising
-trip moved 1.8 mV low and the hysteresis fell to 0.84 mV, because the
-comparator's own window, set by that ratio, went negative. The fix is to
-write the schematic with the drawn fingering and set the ratio again on it;
-until then the channel benches simulate the schematic core
-(signoff/pending).
+31. Hysteresis switch kicked the input on the extracted core
+============================================================
+On the extracted core at tt and the 5 mV setting the rising trip read
+1.7 mV low and the hysteresis fell to 0.84 mV, against 2.57 mV for the
+schematic. The comparator's loads were drawn as fingers of 1.0 um, which lies
+on an edge between two of the kit's model bins, while the cross-coupled
+fingers of 1.2 um lay inside the next bin. Both are now fingers inside one
+bin (1.1 and 1.32 um, written so in the schematic too), but the figures did
+not move. Removing groups of extracted capacitors from the deck written by
+``signoff sim`` then traced the loss to HB. Its track ran beside the INP
+track for 8 um, with 0.75 fF between them, so HB's fall at every hit pulled
+INP down 1.6 mV through the source impedance just as HIT rose, and the bench
+read the trip there. The layout script now keeps INP and VBL at the edges of
+a channel and HA and HB in its middle, which leaves 0.05 fF between them. The
+extracted hysteresis at tt and the 5 mV setting is 2.32 mV and the rising
+trip reads 0.5 mV low.
 
 32. Return mirror divides the fast gain
 =======================================
