@@ -394,3 +394,13 @@ passes, and the gain from IN to OP - ON at 5 MHz fell 3.9 to 4.5 % below the
 gain at 10 kHz at the four corners, against 2 % with PB units there. The
 own row gain_flatness is missed and listed in signoff/pending. A return of
 lower capacitance, or one taken at DP and DN, is the next step.
+
+33. PB copies drawn as fingers drew more current
+================================================
+The extracted channel drew 611 uW at tt, against 589 uW for the schematic
+and the 600 uW limit. XMCB1 and XMCB2, the two PB units that feed the
+comparator's tail diode, were drawn as two fingers of 2 um each, while the
+bias cell's PB diode is one finger of 4 um. The narrow fingers fall into
+another of the kit's model bins and passed about 20 % more than a unit, which
+the tail's six copies multiplied into 12 uA. Both are now drawn as single
+fingers of 4 um like the unit, and the extracted channel draws 589 uW at tt.

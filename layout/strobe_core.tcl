@@ -351,7 +351,7 @@ row up {
 # Loads in halves, mirrored about the clamps at the centre of the row,
 # drains up to the pair's.
 row down {
-    XMCB1  p    2     1     2   VDDA  PB     CB    VDDA
+    XMCB1  p    4     1     1   VDDA  PB     CB    VDDA
     XKB1   pl   2     0.5   5   KA    KA     VDDA  VDDA
     dummy  pl   1.1   0.5   1   VDDA  VDDA   VDDA  VDDA
     XMLPa  pl   1.1   0.5   1   CP    CP     VDDA  VDDA
@@ -366,7 +366,7 @@ row down {
     XMLPb  pl   1.1   0.5   1   CP    CP     VDDA  VDDA
     dummy  pl   1.1   0.5   1   VDDA  VDDA   VDDA  VDDA
     XKB2   pl   2     0.4   7   KG    KG     KA    VDDA
-    XMCB2  p    2     1     2   VDDA  PB     CB    VDDA
+    XMCB2  p    4     1     1   VDDA  PB     CB    VDDA
 } 16.0
 
 # Tail, then the pair as ABBA in W=4 units, drains on the middle stripe.
