@@ -132,24 +132,25 @@ sink units on a fast node are drawn as the fingers of one device. The
 comparator and the output stage are tables of one line a device, so a device
 is added or resized by editing its row.
 
-The size of the drawn core is given below.
+The size of the drawn core is given below, from `make layout` of this
+version.
 
 | Figure | Value |
 |--------|-------|
-| Width | 57.7 um |
-| Height | 211.2 um |
-| Area | 12,194 um2 |
+| Width | 56.6 um |
+| Height | 213.2 um |
+| Area | 12,059 um2 |
 
-The drawn core is not yet part of the sign-off, and the channel benches
-simulate the schematic core with its estimated wire loads. The script was
-checked with `signoff run` of a configuration of kind analog against the
-core's schematic without those wire loads: DRC clean, LVS matched, and the
-planted follower-well slip caught by LVS. On that extracted core the delay at
-ss_cold and the 50 mV setting was 6.47 ns, but the comparator's split loads
-take another ratio than the schematic's single devices, and the hysteresis at
-tt and the 5 mV setting fell to 0.84 mV (`doc/failures.rst`, entry 31). The
-schematic will take the drawn fingering before the core's layout key is
-given; signoff/pending lists this.
+Every channel bench simulates the core as Magic extracts it from this
+layout, with capacitance only, while the mux, the bias cell and the DAC stay
+schematics with estimated wire loads between the blocks.
+`signoff/strobe_core.toml` signs the core off alone: DRC of the kit's decks,
+LVS against `spice/strobe_core.spice`, the extracted core's delay at the 20 mV
+setting, and a planted layout slip (a follower's p-well tied to VSS in place
+of its source, `tests/faults/follower_well_on_vss.patch`) that LVS must
+catch. Each device's finger width in the layout is written in the schematic
+too where a model bin could part a ratio (`doc/failures.rst`, entries 31 and
+33).
 
 ## Required tools
 
@@ -158,6 +159,7 @@ given; signoff/pending lists this.
 | `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 | every bench |
 | SKY130 kit under `$PDK_ROOT` | device models and the standard cell that loads HIT |
+| Magic 8.3 | draws the core from `layout/strobe_core.tcl` |
 | Python 3 with pytest | command benches, measurement code and its tests |
 | GNU make | the two commands below |
 
