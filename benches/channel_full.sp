@@ -17,7 +17,8 @@ if v(xch.xcore.cn) - v(xch.xcore.cp) < 0.2
   echo Error: CN is not 0.2 V above CP before the stimulus
 end
 
-tran 1n $&stimulus_end 0 1n
+* Steps of up to 5 ns keep every HIT edge within 0.5 ns of 1 ns steps.
+tran 1n $&stimulus_end 0 5n
 linearize v(sin) v(stp) v(vthrs) v(vbls) v(tests) v(xch.ready) v(hit) v(halfd) v(halfa)
 wrdata hits.txt v(sin) v(stp) v(vthrs) v(vbls) v(tests) v(xch.ready) v(hit) v(halfd) v(halfa)
 .endc

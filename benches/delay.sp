@@ -36,7 +36,9 @@ if v(xch.xcore.cn) - v(xch.xcore.cp) < 0.2
   echo Error: CN is not 0.2 V above CP before the stimulus
 end
 
-tran 1n 1.05u
+* Each transient stops at the last HIT edge that it measures.
+stop when v(hit) > v(halfd)
+tran 1n 1.05u 0 5n
 meas tran trip_rise find v(in) when v(hit)=v(halfd) rise=1
 let trip_error_mv = (trip_rise - 1.0)*1000 - threshold
 print trip_error_mv
@@ -46,11 +48,14 @@ set trip_volts = "$&trip_rise"
 alterparam trip = $trip_volts
 alterparam phase = 1
 reset
+* A reset clears the save list and every stop.
+save v(in) v(hit) v(halfd) v(xch.xcore.cp) v(xch.xcore.cn)
 op
 if v(hit) > v(halfd)
   echo Error: HIT is high before the step
 end
-tran 0.05n 650n
+stop when time > 451n when v(hit) > v(halfd)
+tran 0.05n 650n 0 0.1n
 meas tran t_in1 when v(in)=$trip_volts rise=1
 meas tran t_hit1 when v(hit)=v(halfd) rise=1
 meas tran t_in2 when v(in)=$trip_volts rise=2

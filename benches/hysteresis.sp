@@ -36,7 +36,9 @@ if v(xch.xcore.cn) - v(xch.xcore.cp) < 0.2
   echo Error: CN is not 0.2 V above CP before the stimulus
 end
 
-tran 2n 2.2u
+* Each transient stops at the last HIT edge that it measures.
+stop when v(hit) > v(halfd)
+tran 2n 2.2u 0 5n
 meas tran trip_coarse find v(in) when v(hit)=v(halfd) rise=1
 
 * Vectors die with their plot, so the trip is carried on as a variable.
@@ -44,11 +46,14 @@ set trip_volts = "$&trip_coarse"
 alterparam trip = $trip_volts
 alterparam phase = 1
 reset
+* A reset clears the save list and every stop.
+save v(in) v(hit) v(halfd) v(xch.xcore.cp) v(xch.xcore.cn)
 op
 if v(hit) > v(halfd)
   echo Error: HIT is high before the triangle
 end
-tran 2n 7.775u
+stop when time > 2.175u when v(hit) < v(halfd)
+tran 2n 7.775u 0 5n
 meas tran trip_rise find v(in) when v(hit)=v(halfd) rise=1
 meas tran trip_fall find v(in) when v(hit)=v(halfd) fall=1
 let hysteresis_mv = (trip_rise - trip_fall)*1000

@@ -22,7 +22,7 @@ if v(xch.xcore.cn) - v(xch.xcore.cp) < 0.2
 end
 
 * Idle current from a transient, since a latch can sit anywhere in an .op.
-tran 1n 2u
+tran 1n 2u 0 20n
 meas tran vdda_ua avg i(vdda) from=1u to=2u
 meas tran vddd_ua avg i(vddd) from=1u to=2u
 meas tran vdda_v avg v(vdda) from=1u to=2u

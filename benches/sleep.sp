@@ -20,7 +20,7 @@ if v(hit) > v(halfd)
   echo Error: HIT is high before the stimulus
 end
 
-tran 1n 3u
+tran 1n 3u 0 20n
 meas tran vdda_a avg i(vdda) from=2u to=3u
 meas tran vddd_a avg i(vddd) from=2u to=3u
 let vdda_sleep_ua = -vdda_a*1e6

@@ -29,7 +29,9 @@ set settle_worst = 0
 foreach trim 0 32 63
   alterparam code = $trim
   reset
-  tran 1n 4u
+  * A reset clears the save list.
+  save v(hit) v(halfd) v(halfa) v(en) v(xch.ready) v(xch.xcore.op) v(xch.xcore.on) v(xch.xcore.cp) v(xch.xcore.cn) v(vdda)
+  tran 1n 4u 0 5n
   let d = v(xch.xcore.op) - v(xch.xcore.on)
   meas tran d_final avg d from=3.3u to=3.5u
   meas tran d_step avg d from=3.8u to=4u
