@@ -56,15 +56,35 @@ def trim_bits(code, vdd):
 # placed by shift_mv, which moves the ramp's centre away from the setting.
 
 WINDOW_SPAN_MV = 6.0
+RAMP_START_US = 0.2
+# A 20 ns step limit moved trips by up to 0.2 mV; at 5 ns they stay within
+# 0.01 mV of those at 1 ns.
+MAX_STEP = "5n"
+
+
+def trip_lines(name, span, fall_name=None):
+    """Transient and measures of one ramp of span mV either side of its
+    centre: the rising trip NAME and, with fall_name, the falling trip as the
+    ramp runs back down. The transient stops at the last HIT edge measured,
+    and a HIT that is high as the ramp starts stops it at once."""
+    start = f"{RAMP_START_US + 0.01:g}u"
+    top = RAMP_START_US + span / 10
+    if fall_name:
+        stop, end = f"stop when time > {top:g}u when v(hit) < v(halfd)", top + span / 10 + 0.05
+    else:
+        stop, end = f"stop when time > {start} when v(hit) > v(halfd)", top + 0.05
+    lines = [stop, f"tran 2n {end:g}u 0 {MAX_STEP}", f"meas tran {name} find v(in) when v(hit)=v(halfd) rise=1 from={start}"]
+    if fall_name:
+        lines.append(f"meas tran {fall_name} find v(in) when v(hit)=v(halfd) fall=1 from={start}")
+    return lines
 
 
 def ramp_trip_lines(name, shift, span, code, vdd):
     """Control lines for one code's rising trip, NAME, from a ramp centred
     shift mV (a number or a $variable) off the setting, span mV either side.
-    The trim bits are set after reset, which would undo them."""
-    return [f"alterparam shift_mv = {shift}", f"alterparam span_mv = {span:g}", "reset", trim_bits(code, vdd),
-            f"tran 2n {0.25 + span / 10:g}u", f"meas tran {name} find v(in) when v(hit)=v(halfd) rise=1 from=0.21u",
-            f"set {name} = \"$&{name}\""]
+    A reset drops the save list and the trim bits, so both follow it."""
+    return [f"alterparam shift_mv = {shift}", f"alterparam span_mv = {span:g}", "reset", SAVE, trim_bits(code, vdd),
+            *trip_lines(name, span), f"set {name} = \"$&{name}\""]
 
 
 def code_trip_lines(codes, start_code, start_mv, setting, vdd, step_mv, start_span_mv=20):
@@ -73,13 +93,39 @@ def code_trip_lines(codes, start_code, start_mv, setting, vdd, step_mv, start_sp
     centred one nominal step from its neighbour's trip."""
     lines = ramp_trip_lines(f"trip_{start_code}", f"{start_mv - setting:g}", start_span_mv, start_code, vdd)
     for direction in (-1, 1):
-        previous, code = start_code, start_code + direction
+        code = start_code + direction
         while code in codes:
-            name = f"trip_{code}"
-            lines += [f"let shift_{code} = ($trip_{previous} - 1.0)*1000 + {direction * step_mv - setting:g}",
-                      f"set shift_{code} = \"$&shift_{code}\"",
-                      *ramp_trip_lines(name, f"$shift_{code}", WINDOW_SPAN_MV, code, vdd)]
-            previous, code = code, code + direction
+            lines += neighbour_lines(code, direction, setting, vdd, step_mv)
+            code += direction
+    return lines
+
+
+def neighbour_lines(code, direction, setting, vdd, step_mv):
+    """One code's rising trip from a ramp centred one nominal step from the
+    trip of the code before it in direction."""
+    previous = code - direction
+    return [f"let shift_{code} = ($trip_{previous} - 1.0)*1000 + {direction * step_mv - setting:g}",
+            f"set shift_{code} = \"$&shift_{code}\"",
+            *ramp_trip_lines(f"trip_{code}", f"$shift_{code}", WINDOW_SPAN_MV, code, vdd)]
+
+
+def walk_lines(start_code, start_mv, setting, vdd, step_mv, start_span_mv=20):
+    """Rising trips from start_code, whose trip is looked for over start_mv
+    +/- start_span_mv, and then from each next code towards the setting until
+    a trip reaches the setting or the codes run out. Every block is written
+    out and guarded by up or down, which ngspice clears once the walk has
+    passed the setting. The tests read the trip's vector, because its $
+    variable carries six digits, which can put a trip 0.001 mV under the
+    setting on the far side of it."""
+    lines = ramp_trip_lines(f"trip_{start_code}", f"{start_mv - setting:g}", start_span_mv, start_code, vdd)
+    lines += ["set up = 0", "set down = 0",
+              f"if (trip_{start_code} - 1.0)*1000 < {setting:g}", "set up = 1", "else", "set down = 1", "end"]
+    for direction, flag, passed in ((1, "up", ">="), (-1, "down", "<=")):
+        code = start_code + direction
+        while 0 <= code < CODES:
+            lines += [f"if ${flag}", *neighbour_lines(code, direction, setting, vdd, step_mv),
+                      f"if (trip_{code} - 1.0)*1000 {passed} {setting:g}", f"set {flag} = 0", "end", "end"]
+            code += direction
     return lines
 
 
@@ -110,9 +156,9 @@ VTHRS  VTHRS 0 {{1.0 + threshold_mv*1m}}
 VEN    ENS   0 PWL(0 {{vdd*(1-mode)}} 0.5u {{vdd*(1-mode)}} 0.501u {{vdd}})
 VTEST  TESTS 0 0
 VTP    STP   0 1.0
-VIN    SRAMP 0 dc 1.0 PWL(0 {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}} 0.2u {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}}
-+                 {{0.2u + span_mv/10*1u}} {{1.0 + (1-mode)*(threshold_mv+shift_mv+span_mv)*1m}}
-+                 {{0.2u + span_mv/5*1u}} {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}})
+VIN    SRAMP 0 dc 1.0 PWL(0 {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}} {RAMP_START_US:g}u {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}}
++                 {{{RAMP_START_US:g}u + span_mv/10*1u}} {{1.0 + (1-mode)*(threshold_mv+shift_mv+span_mv)*1m}}
++                 {{{RAMP_START_US:g}u + span_mv/5*1u}} {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}})
 .func crrc(t) {{t > 0 ? (t/3e-08)*exp(1 - t/3e-08) : 0}}
 BPUL   SIN   0 V = V(SRAMP) + {{mode}}*(2*threshold_mv*1m*crrc(time-2.5u) + 2*threshold_mv*1m*crrc(time-3.5u))
 """

@@ -18,10 +18,12 @@ from channel_deck import CODES, MID_CODE, NOMINAL_STEP_MV, PRECHECK, SAVE, sourc
 SEARCH_SETTING = 20.0
 SETTINGS = (5.0, 20.0, 50.0)
 RELEASE_SETTING = 5.0
-WINDOW = 3
 VERIFY_SPAN_MV = 10
 # A trip that is not found inside its ramp puts the error past any limit.
 OUT_OF_RANGE_MV = 1000.0
+# Trips are printed to 1 uV, so a trip this close to the setting may lie on
+# either side of it.
+READ_TOLERANCE_MV = 0.002
 
 
 # -----------------------------------------------------------------------------
@@ -39,6 +41,20 @@ def choose_code(trips_mv, setting_mv=SEARCH_SETTING):
     if not trips_mv:
         raise ValueError("no code has a rising trip")
     return min(sorted(trips_mv), key=lambda code: abs(trips_mv[code] - setting_mv))
+
+
+def check_walk(trips_mv, setting_mv=SEARCH_SETTING):
+    """Refuses a search that ended before its trips reached the setting,
+    unless it ran out of codes on that side. A trip within the read
+    resolution of the setting counts on both sides of it."""
+    if not trips_mv:
+        raise ValueError("no code has a rising trip")
+    if sorted(trips_mv) != list(range(min(trips_mv), max(trips_mv) + 1)):
+        raise ValueError(f"the search left out codes: {sorted(trips_mv)}")
+    below = [code for code, trip in trips_mv.items() if trip < setting_mv + READ_TOLERANCE_MV]
+    above = [code for code, trip in trips_mv.items() if trip >= setting_mv - READ_TOLERANCE_MV]
+    if not above and max(below) != CODES - 1 or not below and min(above) != 0:
+        raise ValueError(f"the search stopped short of {setting_mv:g} mV: {dict(sorted(trips_mv.items()))}")
 
 
 def worst_error(trips_mv):
@@ -63,20 +79,16 @@ def volts_to_mv(trip):
 # Decks
 # -----------------------------------------------------------------------------
 
-def ramp_lines(name, span, fall_name=None):
-    """The rising trip on the way up; with fall_name, the ramp runs back down
-    and the falling trip is measured too."""
-    lines = [f"tran 2n {0.25 + (2 if fall_name else 1) * span / 10:g}u",
-             f"meas tran {name} find v(in) when v(hit)=v(halfd) rise=1 from=0.21u"]
-    if fall_name:
-        lines.append(f"meas tran {fall_name} find v(in) when v(hit)=v(halfd) fall=1 from=0.21u")
-    return lines
+def untrimmed_deck(vdd, span_mv=40):
+    """Rising trip of the mid code on a ramp around the search setting."""
+    ramp = channel_deck.ramp_trip_lines(f"trip_{MID_CODE}", "0", span_mv, MID_CODE, vdd)
+    return sources(SEARCH_SETTING, MID_CODE, span_mv) + "\n".join([".control", SAVE, PRECHECK, *ramp, ".endc"])
 
 
-def search_deck(codes, start_code, start_mv, vdd, start_span_mv=20):
-    """Rising trips of codes on ramps at the search setting, walking out from
-    start_code, whose trip is looked for around start_mv."""
-    ramps = channel_deck.code_trip_lines(codes, start_code, start_mv, SEARCH_SETTING, vdd, NOMINAL_STEP_MV, start_span_mv)
+def search_deck(start_code, start_mv, vdd, start_span_mv=20):
+    """Rising trips on ramps at the search setting, from start_code, whose
+    trip is looked for around start_mv, code by code towards the setting."""
+    ramps = channel_deck.walk_lines(start_code, start_mv, SEARCH_SETTING, vdd, NOMINAL_STEP_MV, start_span_mv)
     return sources(SEARCH_SETTING, MID_CODE, start_span_mv) + "\n".join([".control", SAVE, PRECHECK, *ramps, ".endc"])
 
 
@@ -87,9 +99,10 @@ def verify_deck(code):
     control = [".control", SAVE, PRECHECK]
     for setting in SETTINGS:
         fall = "release_5" if setting == RELEASE_SETTING else None
-        control += [f"alterparam threshold_mv = {setting:g}", "reset", *ramp_lines(f"trip_{int(setting)}", VERIFY_SPAN_MV, fall)]
-    control += ["alterparam mode = 1", "reset",
-                "set wr_singlescale", "set wr_vecnames", "tran 1n 4.5u 0 1n",
+        control += [f"alterparam threshold_mv = {setting:g}", "reset", SAVE,
+                    *channel_deck.trip_lines(f"trip_{int(setting)}", VERIFY_SPAN_MV, fall)]
+    control += ["alterparam mode = 1", "reset", SAVE,
+                "set wr_singlescale", "set wr_vecnames", "tran 1n 4.5u 0 5n",
                 "linearize " + " ".join(hits.COLUMNS[1:]), "wrdata hits.txt " + " ".join(hits.COLUMNS[1:]), ".endc"]
     # The check before the stimulus runs at the search setting: at 5 mV a
     # sample whose release point is under the baseline can sit with HIT high,
@@ -104,7 +117,7 @@ def verify_deck(code):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    untrimmed = channel_deck.code_trips(channel_deck.simulate("untrimmed", search_deck([MID_CODE], MID_CODE, SEARCH_SETTING, vdd, 40), folder), [MID_CODE])
+    untrimmed = channel_deck.code_trips(channel_deck.simulate("untrimmed", untrimmed_deck(vdd), folder), [MID_CODE])
     if MID_CODE not in untrimmed:
         # The untrimmed trip lies outside the search ramp, so the sample can't be trimmed.
         print(f"offset_mv = {OUT_OF_RANGE_MV:g}")
@@ -114,9 +127,9 @@ def main():
     trip_mid = untrimmed[MID_CODE]
 
     start = estimate_code(trip_mid - SEARCH_SETTING)
-    window = range(max(0, start - WINDOW), min(CODES, start + WINDOW + 1))
     expected = trip_mid + (start - MID_CODE) * NOMINAL_STEP_MV
-    trips = channel_deck.code_trips(channel_deck.simulate("search", search_deck(window, start, expected, vdd), folder), window)
+    trips = channel_deck.code_trips(channel_deck.simulate("search", search_deck(start, expected, vdd), folder), range(CODES))
+    check_walk(trips)
     code = choose_code(trips)
 
     checked = channel_deck.simulate("verify", verify_deck(code), folder)

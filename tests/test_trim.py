@@ -5,6 +5,7 @@
 import pytest
 
 import channel_deck
+import hits
 import trim
 import trimsweep
 
@@ -41,6 +42,38 @@ def test_choose_code_needs_trips():
         trim.choose_code({})
 
 
+def test_check_walk_accepts_a_bracket_in_either_order():
+    trim.check_walk({30: 18.8, 31: 19.9, 32: 21.1})
+    trim.check_walk({32: 21.1, 31: 19.9, 30: 18.8})
+    trim.check_walk({41: 20.0, 40: 18.9})
+
+
+def test_check_walk_accepts_the_end_of_the_codes():
+    trim.check_walk({62: 18.0, 63: 19.0})
+    trim.check_walk({1: 22.2, 0: 21.0})
+
+
+def test_check_walk_refuses_a_short_walk():
+    with pytest.raises(ValueError):
+        trim.check_walk({30: 17.6, 31: 18.8})
+    with pytest.raises(ValueError):
+        trim.check_walk({4: 22.2, 3: 21.0})
+
+
+def test_check_walk_takes_a_trip_at_the_setting_on_both_sides():
+    trim.check_walk({31: 18.707, 32: 19.999})
+    trim.check_walk({32: 20.001, 33: 21.2})
+    with pytest.raises(ValueError):
+        trim.check_walk({31: 18.707, 32: 19.997})
+
+
+def test_check_walk_refuses_a_gap_or_nothing():
+    with pytest.raises(ValueError):
+        trim.check_walk({30: 19.0, 32: 21.0})
+    with pytest.raises(ValueError):
+        trim.check_walk({})
+
+
 def test_worst_error_picks_largest_in_both_orders():
     assert trim.worst_error({5.0: 5.4, 20.0: 19.0, 50.0: 52.5}) == pytest.approx(2.5)
     assert trim.worst_error({50.0: 52.5, 20.0: 19.0, 5.0: 5.4}) == pytest.approx(2.5)
@@ -62,15 +95,6 @@ def test_volts_to_mv():
     assert trim.volts_to_mv(None) is None
 
 
-def test_ramp_lines_release_runs_back_down():
-    up = trim.ramp_lines("trip_5", 20)
-    both = trim.ramp_lines("trip_5", 20, "release_5")
-    assert up[0] == "tran 2n 2.25u" and len(up) == 2
-    assert both[0] == "tran 2n 4.25u"
-    assert "trip_5" in both[1] and "rise=1" in both[1]
-    assert "release_5" in both[2] and "fall=1" in both[2]
-
-
 def test_release_point():
     assert trim.release_point(1.0021) == pytest.approx(2.1)
     assert trim.release_point(0.9979) == pytest.approx(-2.1)
@@ -89,12 +113,34 @@ def test_code_trips_known_answer():
         3: pytest.approx(20.5), 4: pytest.approx(-5.0)}
 
 
-def test_ramp_trip_lines_set_bits_after_reset():
+def test_trip_lines_stop_after_the_rise():
+    lines = channel_deck.trip_lines("trip_5", 20)
+    assert lines == ["stop when time > 0.21u when v(hit) > v(halfd)", "tran 2n 2.25u 0 5n",
+                     "meas tran trip_5 find v(in) when v(hit)=v(halfd) rise=1 from=0.21u"]
+
+
+def test_trip_lines_release_runs_back_down():
+    lines = channel_deck.trip_lines("trip_5", 10, "release_5")
+    assert lines[0] == "stop when time > 1.2u when v(hit) < v(halfd)"
+    assert lines[1] == "tran 2n 2.25u 0 5n"
+    assert "trip_5" in lines[2] and "rise=1" in lines[2]
+    assert "release_5" in lines[3] and "fall=1" in lines[3] and "from=0.21u" in lines[3]
+
+
+def test_ramp_trip_lines_save_and_set_bits_after_reset():
     lines = channel_deck.ramp_trip_lines("trip_7", "$shift_7", 6.0, 7, 1.8)
-    assert lines[:3] == ["alterparam shift_mv = $shift_7", "alterparam span_mv = 6", "reset"]
-    assert lines[3].startswith("alter vt5 dc = 0")
-    assert "tran 2n 0.85u" in lines
+    assert lines[:4] == ["alterparam shift_mv = $shift_7", "alterparam span_mv = 6", "reset", channel_deck.SAVE]
+    assert lines[4].startswith("alter vt5 dc = 0")
+    assert lines.index("stop when time > 0.21u when v(hit) > v(halfd)") < lines.index("tran 2n 0.85u 0 5n")
     assert any("meas tran trip_7" in line and "rise=1" in line for line in lines)
+
+
+def test_verify_deck_saves_after_every_reset():
+    lines = trim.verify_deck(33).split("\n")
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+    assert len(resets) == 4
+    assert all(lines[index + 1] == channel_deck.SAVE for index in resets)
+    assert all(column in channel_deck.SAVE.split() for column in hits.COLUMNS[1:])
 
 
 def test_code_trip_lines_walk_out_with_signed_steps():
@@ -108,6 +154,30 @@ def test_code_trip_lines_walk_out_with_signed_steps():
 def test_code_trip_lines_start_off_the_setting():
     lines = channel_deck.code_trip_lines([40], 40, 27.5, 20.0, 1.8, 1.2, 10)
     assert lines[:2] == ["alterparam shift_mv = 7.5", "alterparam span_mv = 10"]
+
+
+def test_walk_lines_guard_each_direction():
+    lines = channel_deck.walk_lines(61, 20.0, 20.0, 1.8, 1.17)
+    start = lines.index("if (trip_61 - 1.0)*1000 < 20")
+    assert lines[start + 1:start + 5] == ["set up = 1", "else", "set down = 1", "end"]
+    assert lines.count("if $up") == 2 and lines.count("if $down") == 61
+    assert "if (trip_63 - 1.0)*1000 >= 20" in lines and "if (trip_64 - 1.0)*1000 >= 20" not in lines
+    assert "if (trip_0 - 1.0)*1000 <= 20" in lines
+
+
+def test_walk_lines_step_from_the_code_before():
+    lines = channel_deck.walk_lines(40, 27.5, 20.0, 1.8, 1.2)
+    assert lines[:2] == ["alterparam shift_mv = 7.5", "alterparam span_mv = 20"]
+    assert "let shift_41 = ($trip_40 - 1.0)*1000 + -18.8" in lines
+    assert "let shift_42 = ($trip_41 - 1.0)*1000 + -18.8" in lines
+    assert "let shift_39 = ($trip_40 - 1.0)*1000 + -21.2" in lines
+
+
+def test_walk_lines_blocks_close():
+    lines = channel_deck.walk_lines(32, 20.0, 20.0, 1.8, 1.17)
+    assert sum(line.startswith("if ") for line in lines) == lines.count("end")
+    up = lines.index("if $up")
+    assert lines.index("set up = 0", up) < lines.index("end", lines.index("set up = 0", up)) < lines.index("if $up", up + 1)
 
 
 def test_trim_bits_msb_first():
