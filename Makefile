@@ -4,10 +4,12 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+,       := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all channel stimulus stimulus-check setup test pytest signoff pending clean
+.PHONY: records records-opcore records-supplies records-trim records-pulses records-crossings records-doc
 
 all: channel
 
@@ -54,6 +56,57 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Records outside CI
+# -----------------------------------------------------------------------------
+# Each record is one signoff sim on at most three cores. Its command, output,
+# exit status and time go to build/records, and a failed run is recorded, not
+# stopped on. records-doc writes doc/records.rst from them.
+
+RECORDS  := build/records
+CROSSING := ss_cold,ss_cold_lowrc,ff_hot,ff_hot_highrc,ff_hot_low
+
+define record
+	@rm -rf $(RECORDS)/$(1) $(RECORDS)/$(1).*
+	@mkdir -p $(RECORDS)
+	@echo '$(SIGNOFF) sim $(2) --out $(RECORDS)/$(1)' > $(RECORDS)/$(1).cmd
+	@echo "== $(1): $(SIGNOFF) sim $(2)"
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim $(2) --out $(RECORDS)/$(1) > $(RECORDS)/$(1).out 2>&1; \
+	echo $$? > $(RECORDS)/$(1).status; \
+	echo $$(( $$(date +%s) - start )) > $(RECORDS)/$(1).seconds; \
+	tail -n 2 $(RECORDS)/$(1).out
+endef
+
+# The runs go one after another, whatever -j make was given.
+records:
+	@$(MAKE) --no-print-directory -j1 records-opcore records-supplies records-trim records-pulses records-crossings records-doc
+
+records-opcore: stimulus
+	$(call record,opcore,signoff/strobe.toml opcore --corner tt$(,)ss_cold$(,)ss_hot$(,)ff_hot --schematic -j 3)
+	$(call record,opcore_wide,signoff/strobe.toml opcore_wide --corner tt$(,)ss_cold$(,)ss_hot$(,)ff_hot --schematic -j 3)
+
+records-supplies: stimulus
+	$(call record,supplies_vdda_low,signoff/strobe.toml channel power sleep --corner ss_cold$(,)ff_hot --at vdd=1.62 --at vddd=1.98 -j 3)
+	$(call record,supplies_vdda_high,signoff/strobe.toml channel power sleep --corner ss_cold$(,)ff_hot --at vdd=1.98 --at vddd=1.62 -j 3)
+
+records-trim:
+	$(call record,tempcheck,records/strobe_records.toml tempcheck --corner tt --at temp=-20$(,)27$(,)85 -j 3)
+	$(call record,trimtemp,records/strobe_records.toml trimtemp --corner tt -j 3)
+
+records-pulses: stimulus
+	$(call record,channel_2p8,signoff/strobe.toml channel --corner ss_hot$(,)ff_hot --at threshold_mv=2.8 -j 2)
+	$(call record,pulses_2p8,signoff/strobe.toml pulses --corner ss_hot$(,)ff_hot --at threshold_mv=2.8 -j 2)
+	$(call record,hysteresis_2p8,signoff/strobe.toml hysteresis --corner ss_hot$(,)ff_hot --at threshold_mv=2.8$(,)5 --samples 0 -j 3)
+
+records-crossings:
+	$(call record,crossing_blocks,records/strobe_records.toml mux startup dac --corner $(CROSSING) -j 3)
+	$(call record,crossing_delay,records/strobe_records.toml delay --corner $(CROSSING) --at threshold_mv=20 -j 3)
+	$(call record,crossing_wake,records/strobe_records.toml wake --corner $(CROSSING) -j 3)
+
+records-doc:
+	$(PYTHON) benches/records.py $(RECORDS) doc/records.rst
 
 clean:
 	rm -rf build spec
