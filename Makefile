@@ -88,6 +88,7 @@ records-opcore: stimulus
 	$(call record,opcore_wide,signoff/strobe.toml opcore_wide --corner tt$(,)ss_cold$(,)ss_hot$(,)ff_hot --schematic -j 3)
 
 records-supplies: stimulus
+	$(call record,supplies_equal,signoff/strobe.toml channel power sleep --corner ss_cold$(,)ff_hot -j 3)
 	$(call record,supplies_vdda_low,signoff/strobe.toml channel power sleep --corner ss_cold$(,)ff_hot --at vdd=1.62 --at vddd=1.98 -j 3)
 	$(call record,supplies_vdda_high,signoff/strobe.toml channel power sleep --corner ss_cold$(,)ff_hot --at vdd=1.98 --at vddd=1.62 -j 3)
 

@@ -308,8 +308,9 @@ def margin_cell(entry):
 
 
 def failure_lines(run, benches):
+    """The run's failures of benches and its own notes, with paths relative to the project."""
     lines = [f"- {bench} at {where}: {message}" for (bench, where), message in run.failures.items() if bench in benches]
-    lines += [f"- {note}" for note in run.notes]
+    lines = [line.replace(f"{ROOT}/", "") for line in lines + [f"- {note}" for note in run.notes]]
     return ["The run printed these failures:", "", *lines, ""] if lines else []
 
 
@@ -422,21 +423,25 @@ def operating_section(runs):
     return lines
 
 
+SUPPLY_RUNS = ("supplies_equal", "supplies_vdda_low", "supplies_vdda_high")
+
+
 def supplies_section(runs, bounds):
     lines = title("3. Supplies at opposite ends", "=")
     lines += ["The channel, power and sleep benches are run with VDDA and VDDD at opposite",
-              "ends of their range. The power bench holds IN at the baseline, so HIT is",
-              "low, and takes both supply currents awake. The sleep row sets 85 C at",
-              "every corner, so the sleep figures at ss_cold are taken at 85 C.", ""]
+              "ends of their range, and with both at the corner's supply for reference.",
+              "The power bench holds IN at the baseline, so HIT is low, and takes both",
+              "supply currents awake. The sleep row sets 85 C at every corner, so the",
+              "sleep figures at ss_cold are taken at 85 C.", ""]
     lines += [f"The channel's errors (limit {bound_text(bounds['function'])}), the supply currents awake and the sleep",
               f"current of both supplies (limit {bound_text(bounds['sleep_current'], 'uA')}), in uA, are given in the table below.", ""]
     rows = []
-    for name in ("supplies_vdda_low", "supplies_vdda_high"):
+    for name in SUPPLY_RUNS:
         run = runs[name]
         corners = list(dict.fromkeys(where.split()[0] for bench in ("channel", "power", "sleep") for where in run.places(bench)))
         for corner in corners:
             channel, power, sleep = (run.place(bench, corner) for bench in ("channel", "power", "sleep"))
-            supplies = " ".join((channel or power or sleep).split()[1:])
+            supplies = " ".join((channel or power or sleep).split()[1:]) or "supplies equal"
             errors = run.figure("channel", channel, "errors")
             total = run.figure("sleep", sleep, "current_ua")
             rows.append([f"{corner} {supplies}",
@@ -447,7 +452,7 @@ def supplies_section(runs, bounds):
                          number(run.figure("sleep", sleep, "vdda_sleep_ua"), 2),
                          number(run.figure("sleep", sleep, "vddd_sleep_ua"), 2)])
     lines += table(["Corner and supplies", "Channel errors", "VDDA awake", "VDDD awake", "Sleep", "Sleep, VDDA", "Sleep, VDDD"], rows)
-    for name in ("supplies_vdda_low", "supplies_vdda_high"):
+    for name in SUPPLY_RUNS:
         lines += failure_lines(runs[name], ("channel", "power", "sleep"))
     return lines
 
@@ -621,8 +626,10 @@ def crossing_section(runs, bounds):
 # Document
 # -----------------------------------------------------------------------------
 
-RUNS = ("opcore", "opcore_wide", "supplies_vdda_low", "supplies_vdda_high", "tempcheck", "trimtemp",
-        "channel_2p8", "pulses_2p8", "hysteresis_2p8", "crossing_blocks", "crossing_delay", "crossing_wake")
+RUNS = ("opcore", "opcore_wide",
+        "supplies_equal", "supplies_vdda_low", "supplies_vdda_high",
+        "tempcheck", "trimtemp", "channel_2p8", "pulses_2p8", "hysteresis_2p8",
+        "crossing_blocks", "crossing_delay", "crossing_wake")
 
 
 def document(folder, config=CONFIG, root=ROOT):

@@ -274,6 +274,7 @@ def write_all(folder, samples=30):
     outputs = {
         "opcore": "opcore tt: the command of bench opcore exited with 1: RuntimeError: ngspice failed\n",
         "opcore_wide": opcore_line("tt") + "\n" + opcore_line("ss_cold", (0,)) + "\n",
+        "supplies_equal": supplies.replace(" vdd=1.62 vddd=1.98", "").replace("current_ua=9.06", "current_ua=1.2") + "\n",
         "supplies_vdda_low": supplies + "\n",
         "supplies_vdda_high": supplies.replace("vdd=1.62 vddd=1.98", "vdd=1.98 vddd=1.62") + "\n",
         "tempcheck": CHECK,
@@ -298,7 +299,7 @@ def test_document_known_answers(tmp_path):
     assert "``signoff sim signoff/strobe.toml opcore_wide --out build/records/opcore_wide``" in text
     assert "**-12.0** (XMCT1)" in text
     assert "**no trip up to 150 mV**" in text
-    assert "**9.06**" in text
+    assert "**9.06**" in text and "ss_cold supplies equal" in text
     assert "3.2 (tt sample 7)" in text
     assert "**9.10**" in text and "6.00" in text
     assert "never uses {threshold_mv}" in text
@@ -318,3 +319,10 @@ def test_document_needs_every_run(tmp_path):
     (tmp_path / "crossing_delay.out").unlink()
     with pytest.raises(records.RecordError):
         records.document(tmp_path)
+
+
+def test_failures_name_project_paths_relatively():
+    text = f"opcore tt: the command of bench opcore exited with 1: RuntimeError: ngspice failed in {records.ROOT}/build/x.log\n"
+    lines = records.failure_lines(run(text), ("opcore",))
+    assert lines[2] == "- opcore at tt: the command of bench opcore exited with 1: RuntimeError: ngspice failed in build/x.log"
+    assert records.failure_lines(run(text), ("mux",)) == []
