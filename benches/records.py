@@ -379,8 +379,9 @@ def margin_tables(run, bench, where):
     return lines
 
 
-def operating_section(runs):
+def operating_section(runs, findings):
     plain, wide = runs["opcore"], runs["opcore_wide"]
+    record = "Operating points"
     lines = title("2. Operating points", "=")
     lines += ["The core's devices are probed at the 50 mV setting with trim codes 0, 32",
               "and 63, with IN held at each code's rising trip. A margin is a device's",
@@ -397,6 +398,7 @@ def operating_section(runs):
     if plain.failures or plain.notes or plain.status:
         lines += [f"opcore.py gave no figures (exit status {plain.status}).", ""]
         lines += failure_lines(plain, ("opcore",))
+        findings += [(record, where, "opcore.py gave no figures") for where in plain.places("opcore")]
     else:
         lines += ["opcore.py gave figures at every corner.", ""]
 
@@ -406,11 +408,19 @@ def operating_section(runs):
     for where in places:
         if ("opcore_wide", where) not in wide.figures:
             rows.append([where, *["**failed**"] * len(CODES)])
+            findings.append((record, where, "opcore_wide.py gave no figures"))
             continue
         cells = []
         for code, found in code_margins(wide, "opcore_wide", where).items():
-            analog = {device: value for device, value in (found or {}).items() if classify(device) in dict(ANALOG)}
-            cells.append(no_trip(wide, "opcore_wide", where, code) if found is None else margin_cell(smallest(analog)))
+            if found is None:
+                cells.append(no_trip(wide, "opcore_wide", where, code))
+                findings.append((record, f"{where}, code {code}", no_trip(wide, "opcore_wide", where, code).strip("*")))
+                continue
+            analog = {device: value for device, value in found.items() if classify(device) in dict(ANALOG)}
+            cells.append(margin_cell(smallest(analog)))
+            for group, (device, value) in sorted(smallest_by_group(analog).items()):
+                if value < 0:
+                    findings.append((record, f"{where}, code {code}", f"{group}: {device.split('_', 1)[1].upper()} in triode by {-value:.1f} mV"))
         rows.append([where, *cells])
     lines += ["The smallest analog margin of each corner and code is given in the table below.", ""]
     lines += table(["Corner", *[f"Code {code}" for code in CODES]], rows)
@@ -426,7 +436,7 @@ def operating_section(runs):
 SUPPLY_RUNS = ("supplies_equal", "supplies_vdda_low", "supplies_vdda_high")
 
 
-def supplies_section(runs, bounds):
+def supplies_section(runs, bounds, findings):
     lines = title("3. Supplies at opposite ends", "=")
     lines += ["The channel, power and sleep benches are run with VDDA and VDDD at opposite",
               "ends of their range, and with both at the corner's supply for reference.",
@@ -444,6 +454,10 @@ def supplies_section(runs, bounds):
             supplies = " ".join((channel or power or sleep).split()[1:]) or "supplies equal"
             errors = run.figure("channel", channel, "errors")
             total = run.figure("sleep", sleep, "current_ua")
+            if judge(errors, bounds["function"]) != "met":
+                findings.append(("Supplies", f"{corner} {supplies}", f"channel errors {number(errors, 0)}"))
+            if judge(total, bounds["sleep_current"]) != "met":
+                findings.append(("Supplies", f"{corner} {supplies}", f"sleep current {number(total, 2)} uA, {bound_text(bounds['sleep_current'], 'uA')}"))
             rows.append([f"{corner} {supplies}",
                          flagged(number(errors, 0), judge(errors, bounds["function"]) != "met"),
                          number(run.figure("power", power, "vdda_current_ua")),
@@ -475,7 +489,7 @@ TRIM_ROWS = ["trim_code_temp", *[f"{kind}_{label}" for kind in ("trim_error", "r
              "trim_drift"]
 
 
-def trim_section(runs, bounds):
+def trim_section(runs, bounds, findings):
     check, run = runs["tempcheck"], runs["trimtemp"]
     lines = title("4. Trim over temperature", "=")
     lines += ["Each of the 30 mismatch samples at tt is trimmed at 27 C by the search of",
@@ -494,7 +508,10 @@ def trim_section(runs, bounds):
     lines += table(["Corner", "Corner's temperature", "Option -20 C", "Option 85 C", "Reset alone"],
                    [[where, *[number(check.figure("tempcheck", where, f"supply_{label}_ua"), 2) for label in ("corner", "cold", "hot", "reset")]]
                     for where in check.places("tempcheck")])
-    if option_follows(check):
+    follows = option_follows(check)
+    if not follows:
+        findings.append(("Trim over temperature", "tempcheck", "the models do not follow ngspice's temp option"))
+    if follows:
         lines += ["The option's currents equal those of a corner at the same temperature, so the",
                   "models follow the option.", ""]
     else:
@@ -514,6 +531,9 @@ def trim_section(runs, bounds):
         missed = sum(judge(value, bounds[row]) != "met" for value in values.values()) if any(bounds[row]) else 0
         rows.append([row, bound_text(bounds[row]), f"{found[1]:g} ({found[0]})" if found else "**missing**",
                      flagged(str(len(values)), len(values) != 30), flagged(str(missed), missed)])
+        if missed or len(values) != 30:
+            findings.append(("Trim over temperature", row, f"{missed} of {len(values)} samples miss {bound_text(bounds[row])}, worst "
+                             + (f"{found[1]:g} at {found[0]}" if found else "missing")))
     lines += table(["Row", "Bound", "Worst", "Samples", "Missed"], rows)
     lines += failure_lines(run, ("trimtemp",))
 
@@ -560,6 +580,9 @@ def trim_section(runs, bounds):
         counts = [pulses.figure("pulses", where, name) for name in ("events", "hit_pulses", "missing", "extra", "stuck", "errors")]
         rows.append([where, *[number(value, 0) for value in counts[:-1]],
                      flagged(number(counts[-1], 0), judge(counts[-1], bounds["function"]) != "met")])
+        if judge(counts[-1], bounds["function"]) != "met":
+            findings.append(("Trim over temperature", where, f"pulses bench: {number(counts[2], 0)} missing, "
+                             f"{number(counts[3], 0)} extra, {number(counts[4], 0)} stuck of {number(counts[0], 0)} crossings"))
     lines += table(["Corner", "Crossings", "HIT pulses", "Missing", "Extra", "Stuck", "Errors"], rows)
     lines += failure_lines(pulses, ("pulses",))
 
@@ -595,7 +618,7 @@ CROSSING_RUNS = {"mux": "crossing_blocks", "startup": "crossing_blocks", "dac": 
                  "delay": "crossing_delay", "wake": "crossing_wake"}
 
 
-def crossing_section(runs, bounds):
+def crossing_section(runs, bounds, findings):
     lines = title("5. Corner crossings", "=")
     lines += ["Each block's shortest bench is run at corners that cross process, supply,",
               "temperature and passives. ss_cold is slow and cold, and ff_hot_low is fast",
@@ -613,6 +636,8 @@ def crossing_section(runs, bounds):
             value = run.figure(bench, where, name) if where else None
             bad = judge(value, bounds[row]) != "met" if row else value is None or (name.endswith("failures") and value != 0)
             cells.append(flagged(number(value, digits), bad))
+            if bad:
+                findings.append(("Corner crossings", corner, f"{label} {number(value, digits)}" + (f", {bound_text(bounds[row])}" if row else "")))
         rows.append(cells)
     lines += ["The figures are given in the table below. Those in bold miss their row,",
               "report a failed measure or are missing.", ""]
@@ -620,6 +645,15 @@ def crossing_section(runs, bounds):
     for name in dict.fromkeys(CROSSING_RUNS.values()):
         lines += failure_lines(runs[name], [bench for bench, run in CROSSING_RUNS.items() if run == name])
     return lines
+
+
+def findings_section(findings):
+    lines = title("6. Failures", "=")
+    if not findings:
+        return lines + ["Nothing failed in these records.", ""]
+    lines += ["Every figure above that misses its row, every device of an analog group in",
+              "triode and every run that gave no figures is listed in the table below.", ""]
+    return lines + table(["Record", "Where", "Failure"], [list(finding) for finding in findings])
 
 
 # -----------------------------------------------------------------------------
@@ -647,8 +681,9 @@ def document(folder, config=CONFIG, root=ROOT):
               "This file is generated by benches/records.py (``make records-doc``) from",
               "the output that ``make records`` leaves in build/records. It is not edited",
               "by hand.", ""]
-    for section in (runs_section(runs), operating_section(runs), supplies_section(runs, bounds),
-                    trim_section(runs, bounds), crossing_section(runs, bounds)):
+    findings = []
+    for section in (runs_section(runs), operating_section(runs, findings), supplies_section(runs, bounds, findings),
+                    trim_section(runs, bounds, findings), crossing_section(runs, bounds, findings), findings_section(findings)):
         lines += section
     return "\n".join(lines).rstrip() + "\n"
 

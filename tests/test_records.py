@@ -306,6 +306,18 @@ def test_document_known_answers(tmp_path):
     assert "models follow the option" in text
     assert "3.39" in text and "2.50" in text
     assert "**1.200**" in text and "0.950" in text
+    failures = text.split("6. Failures")[1]
+    assert "Comparator tail: XMCT1 in triode by 12.0 mV" in failures
+    assert "XMIN1" not in failures and "XMDP" not in failures
+    assert "no trip up to 150 mV" in failures
+    assert "sleep current 9.06 uA, at most 2 uA" in failures and "sleep current 1.20" not in failures
+    assert "1 of 30 samples miss at most 3, worst 3.2 at tt sample 7" in failures
+    assert "3 missing, 0 extra, 0 stuck of 7 crossings" in failures
+    assert "Core delay at 20 mV, ns 9.10, at most 8" in failures and "6.00" not in failures
+
+
+def test_nothing_failed():
+    assert records.findings_section([])[-2] == "Nothing failed in these records."
 
 
 def test_document_counts_short_samples(tmp_path):
