@@ -384,9 +384,10 @@ def operating_section(runs, findings):
     record = "Operating points"
     lines = title("2. Operating points", "=")
     lines += ["The core's devices are probed at the 50 mV setting with trim codes 0, 32",
-              "and 63, with IN held at each code's rising trip. A margin is a device's",
-              "|Vds| less its |Vdsat| in mV. A negative margin, in bold, is a device in",
-              "triode. Each cell gives the smallest margin of a group and its device.", ""]
+              "and 63, with IN held at each code's rising trip. A margin is the magnitude",
+              "of a device's Vds less that of its Vdsat, in mV. A negative margin, in",
+              "bold, is a device in triode. Each cell gives the smallest margin of a",
+              "group and its device.", ""]
 
     lines += title("2.1 Benches", "-")
     lines += ["opcore.py runs the three codes in one deck, on a ramp that ends 60 mV",
