@@ -231,7 +231,9 @@ APART = [
     ("Hysteresis sink stacks", r"xpre_xhi\d+"),
     ("Hysteresis switches", r"xpre_xhs[nd]"),
     ("Output first stage", r"xout_xma[pn]\d*"),
-    ("Output logic and driver", r"xout_x(mbp|mbn|mln\d+|mlp\d+|mgp\d+|mgn\d+|hap|han|mdp|mdn)"),
+    ("Output sleep hold", r"xout_xmas"),
+    ("Output restorer", r"xout_xm(bp|bn|ln\d+|ls\d+|lp\d+)"),
+    ("Output gate, level shifter and driver", r"xout_x(mrp|mrn|mgp\d+|mgn\d+|hbp|hbn|mka|mkb|mkpa|mkpb|mdp|mdn)"),
 ]
 UNCLASSIFIED = "Not classified"
 

@@ -130,7 +130,7 @@ each gate got its own RC-slowed line, and the paths switch make-before-break.
 The glitch is now under 0.7 mV at every corner.
 
 15. Bias cell inverter leakage at ff_hot
-========================================
+=================================
 
 XEN2P and XTI2P are off through sleep with their drains at VSS, and at
 L=0.15 they leaked 82 and 37 nA at ff, 85 C, most of the bias cell's sleep
@@ -159,3 +159,235 @@ constant near 40 ns. The largest excursion is now 7.9 % (ss_cold).
 Both changes slow the wake. READY rises 0.70 to 0.89 us after EN instead of
 0.62 to 0.81 us, the bias start-up figure at its worst corner rose from 0.40
 to 0.52 us, and the wake figure at ss_hot from 0.80 to 0.87 us.
+
+17. Comparator slewed its idle node from VDDA
+=============================================
+At ss_cold and the 50 mV setting the delay was 9.03 ns, 5.4 ns of it in
+the comparator. Its idle node sat 16 mV under VDDA and had to fall about
+0.65 to 0.85 V before the cross-coupled load conducted, while the held
+cross-coupled device kept sourcing current into it. A pair of clamps now
+holds the idle node near VDDA less the Vsg of a replica diode at a low
+current density, so regeneration starts after a short fall. The pair and
+loads were also cut to a quarter of their area (W=8 L=0.5 and W=2 L=0.5),
+which the switched hysteresis current allows. The delay at ss_cold and the
+50 mV setting fell to 4.8 ns on the schematic.
+
+18. Plain diode clamps between CP and CN removed the hysteresis when hot
+========================================================================
+A diode-connected pfet_01v8_lvt from each comparator node to the other
+held the idle node one threshold above the other node. At ff_hot that
+threshold is about 0.3 V and the clamp still conducted at the trip, so the
+hysteresis at the 5 mV setting fell from 2.09 to 1.02 mV (ff_hot) and to
+0.05 mV with clamps biased from VDDA. The clamps now take their gate from a
+replica line KG whose diodes run at a tenth of the clamps' density, so they
+are off at the trip.
+
+19. Hysteresis spread with load mismatch and over corners
+=========================================================
+With the hysteresis set by the comparator's load ratio, 30 trimmed
+mismatch samples at tt gave 2.35 to 4.28 mV at the 5 mV setting, and ff_hot
+gave 2.09 mV, because the window follows the ratio's mismatch and the loads'
+inversion level. No ratio met both the 2 mV floor at ff_hot and a release
+point 1 mV above the baseline in every trimmed sample. The hysteresis now
+comes from a current IH, two stacks of three NB units, that the output
+stage steers into DN during a hit. It lowers the falling trip by IH/gin and
+leaves the rising trip where it was. The comparator keeps a load ratio of
+1.1 so that it regenerates.
+
+20. A long hysteresis device did not scale its current
+======================================================
+An IH device of W=2 L=2 on the NB line gave 0.7 of an NB unit, not 0.5,
+because the threshold of nfet_01v8 changes with L at these lengths. IH is
+built from stacks of the NB unit itself.
+
+21. Output stage fired before the comparator regenerated
+========================================================
+With the small load ratio the comparator's CP rises a little as the pair
+steers, and in one mismatch sample the first output stage (pfet W=9.4,
+tripping at about 2 uA per square) fired on that rise. The hysteresis
+current then switched in while CP and CN were still level, and HIT gave a
+short glitch before its real edge. The stage's pfet was widened to W=20, so
+it trips at about 1 uA per square, well inside the clamped swing.
+
+22. Operating point of the hysteresis loop
+==========================================
+With IH steered by the output stage, the loop from DN through the
+comparator and back is bistable, and ngspice's .op failed at ss_cold and
+fell back to a transient operating point. The simulator's direct iteration
+limit itl1 was raised to 1000 in the sign-off options, which converges at
+every corner without the fallback.
+
+23. Comparator tail starved at low common mode
+==============================================
+With the smaller comparator pair, its gates need about 0.6 V at ss_cold,
+and at code 0 with the 50 mV setting both shift nodes sat low, so OP and ON
+were near 0.63 V and the tail node at 0.03 V. The starved comparator let CP
+drift up until the output stage fired with IN at the baseline, and the
+hysteresis current then held HIT high. All of GT's and GD's standing
+current is now returned at GP and GN by a wide pfet mirror of low Vdsat
+(PB units lost their headroom there and broke the trim's monotonicity),
+which lifts OP and ON by about 0.12 V. The tail then sits at 0.09 V at
+code 0 and 0.14 V at code 32 (ss_cold, 50 mV, IN at the trip).
+
+24. Trim search on balance points
+=================================
+The trim search and the trim sweep took each code's threshold from the
+input at which OP equals ON, found by two .op points. With the hysteresis
+current the channel is bistable near its trip, so an .op could land in
+either state, and the trimmed trips at 20 mV spread from 16.4 to 24.0 mV
+over 30 samples. Both benches now take each code's rising trip from a short
+ramp of 20 mV/us that starts well below the hysteresis band, each ramp
+centred one nominal step from its neighbour's trip. A DC sweep was tried
+first and was far too slow, because ngspice fell back to gmin stepping at
+every point.
+
+25. Bench check of the comparator's state
+=========================================
+Every deck checked that CP and CN were more than 0.5 V apart before its
+stimulus. With the swing clamps the idle difference is 0.2 to 0.5 V by
+design, so the check now asks that CN sits at least 0.2 V above CP, which
+also checks the sign of the state.
+
+26. VDDD current with split supplies
+====================================
+
+With VDDA at 1.62 V and VDDD at 1.98 V at ff_hot, VDDD drew 6.2 uA awake with
+HIT low. HB, a VDDA-level signal, drove the pfet of the HIT driver on VDDD,
+whose gate was left 0.36 V below its source, so the device was half on. A
+cross-coupled level shifter on VDDD now takes HA and HB, which drive nfets
+only, and just its own outputs drive VDDD gates. HA and HB are gated by READY,
+so asleep the shifter holds HIT low whichever supply is higher. VDDD draws
+under 1 nA at rest at ff_hot with the supplies at either end of their range.
+
+27. First stage floating in power-down
+======================================
+
+Asleep at ff_hot and 85 C the channel drew 3.56 uA, against a limit of 2 uA.
+With NB at VSS both XMAP and its sinks are off, so FA floated near 0.47 V and
+held XMLN2 half on, which drew 3.1 uA from VDDA through the restorer's
+pull-up, and the FB inverter drew 0.2 uA more. A pfet gated by READY (XMAS)
+now holds FA at VDDA while READY is low, which leaves the logic nodes of the
+output stage at the rails and the restorer in its idle state. Holding FA at VR
+instead leaves the lvt pfet of the FB inverter at zero gate voltage, and that
+device then leaked up to 0.86 uA at ff_hot. While NB is up before READY, XMAS
+also lifts VR through XMAP, by 60 mV at ss_cold, and VR settles within 20 ns
+of READY. Pfets that are off at rest now have L of at least 0.25 um. The
+channel draws under 0.2 uA asleep at ff_hot.
+
+28. Output stage slow at ss_hot
+===============================
+
+At the 50 mV setting the delay was 9.08 ns at ss_hot and 8.23 ns at ss_cold,
+and the output stage took about 4 ns of it from the crossing of CP and CN to
+HIT at ss_hot. The first stage (XMAP of W=20) tripped at 1 uA per um, late in
+the comparator's step, and CP rises only about 0.07 V/ns near its balance
+point, so every 0.1 V of trip level cost about 1 ns. The restorer's nfets,
+driven only to VR, had to overturn the cross-coupled pull-ups, so those were
+kept weak and the restorer took 0.8 ns. Wider pull-ups stop the restorer
+flipping at ss_cold.
+
+XMAP is now W=10, which trips at 2 uA per um. A width of 8 fired before CP
+crossed CN at ss_cold, so 10 was kept. Each pull-up of the restorer has a
+series pfet gated by its own side's input, which cuts it while that side's
+nfet pulls down, and the nfets are lvt. The restorer flips both ways at
+ss_cold with FA and FB 150 mV below their normal levels. HA is now the NOR of
+XL and the inverse of READY, one gate after the restorer, and the pfet of the
+FB inverter was widened to W=4 so that FB rises early in the fall of FA. The
+delay at the 50 mV setting is now 6.41 ns at ss_hot and 5.93 ns at ss_cold.
+
+29. Extracted core far slower than its schematic
+================================================
+
+The first drawn core, extracted with capacitance only, took 12.0 ns from the
+crossing to HIT at tt and the 20 mV setting, against 6.0 ns for its schematic
+without wire loads. The figures in this entry come from ``signoff sim`` runs
+of signoff/strobe_core.toml on the extracted core. Removing each group of
+extracted capacitors in turn traced about 2 ns each to GP and GN, to CP and
+CN and to the output stage's nodes, and 0.5 ns to OP and ON. A capacitance from
+GP or GN to any node but DP divides the step that CS passes, and the bench's
+input step is six times its 10 mV overdrive, so one percent of CS costs about
+six percent of the overdrive. The first floorplan routed each of these nets
+over about 100 um, ran GP and GN side by side, and laid XCSP's bottom plate
+over tracks of the input side.
+
+Each MIM now lies over its own side's RL and RS, with the input array and the
+followers between the two capacitors. GP and GN take opposite ends of every
+channel and separate straps, OP and ON reach the comparator pair in one
+channel, and the pair's and the loads' drains meet in one channel. The
+extracted delay fell to 10.2 ns at tt, 12.6 ns at ss_cold, 12.0 ns at ss_hot
+and 8.6 ns at ff_hot, which still misses the 8 ns row. Each bottom plate puts
+about 17 fF of its own on GP or GN. With DP on the bottom plate that load
+would fall on RL instead, which needs the plate order of XCSP and XCSN
+changed in the preamplifier's schematic.
+
+30. Extracted core still far slower after the comparator change
+===============================================================
+
+The core redrawn for the clamped comparator, the switched hysteresis current
+and the swapped MIM plates took 7.24 ns at tt and the 20 mV setting, and
+8.41 ns at ss_cold and the 50 mV setting, against 3.39 ns and 3.85 ns for the
+schematic. Removing groups of extracted capacitors from the deck written by
+``signoff sim`` traced 2.65 ns at ss_cold to the output stage's nodes, 1.2 ns
+to CP and CN, 1.0 ns to DP and DN and 0.5 ns to GP and GN. The output stage
+had its pfets and nfets in two rows that faced away from each other, so every
+node of its chain crossed both rows on a strap. HA and HB climbed to the
+preamplifier on neighbouring straps and had 12 fF between them.
+
+Each row of the output stage now takes its gates from the channel above and
+hands its outputs to the channel below. The HA inverter sits beside the
+switch it drives, so only HB climbs, and the straps of HB, CP and CN keep
+their neighbouring columns free. Channels are sized by their distinct nets,
+where a net on both sides used to count twice. Fast nodes take the inner
+stripes of multi-finger devices (the input array's drains, the PB returns,
+XMAP's drain and the sinks on FA and FO), and XCR moved beside the stages on
+VR, which removed VR's strap through the whole core. The extracted delay fell
+to 5.55 ns at tt and 6.60 ns at ss_cold and 50 mV, and at 20 mV to 6.47 ns at
+ss_cold, 6.87 ns at ss_hot and 4.96 ns at ff_hot.
+
+With every extracted capacitor removed the core takes 3.73 ns at ss_cold and
+50 mV, so the remaining difference is wiring. The table below gives each
+group's extracted capacitance and the delay saved at ss_cold and 50 mV when
+the group is removed alone.
+
+==========================  =============================  ===========
+Nets                        Extracted capacitance          Delay saved
+==========================  =============================  ===========
+CP, CN, KG, KA              21.5, 17.0, 17.1, 15.7 fF      0.91 ns
+XH, XL, FB                  6.4, 5.4, 3.3 fF               0.64 ns
+FO, FA                      14.7, 8.1 fF                   0.38 ns
+HB                          15.3 fF                        0.33 ns
+DP, DN                      76, 83 fF                      0.74 ns
+GP, GN                      18, 25 fF                      0.27 ns
+OP, ON                      29.2, 31.8 fF                  0.17 ns
+==========================  =============================  ===========
+
+The figures for DP, DN, GP and GN leave out the 83 and 87 fF that lie across
+CS. XH costs about 70 ps for each fF, because only the restorer's weak
+pull-up XMLP2 charges it. Most of the wiring on these nets is the metal1
+stubs from the pins to their tracks, so the next gain needs shorter rows and
+channels around CP, CN, XH and XL. DP and DN carry 34 and 41 fF to the
+supplies, which now includes the bottom plates' share.
+
+31. Split comparator loads move the trip on the extracted core
+==============================================================
+
+The layout draws each comparator load as two fingers (1.0 um for the diodes
+and XMXN, 1.2 um for XMXP) to interdigitate them, while the schematic has
+single devices of 2.0 and 2.4 um. The kit's models give narrow devices
+another threshold and mobility, so the extracted load ratio differs from the
+schematic's. On the extracted core at tt and the 5 mV setting the rising
+trip moved 1.8 mV low and the hysteresis fell to 0.84 mV, because the
+comparator's own window, set by that ratio, went negative. The fix is to
+write the schematic with the drawn fingering and set the ratio again on it;
+until then the channel benches simulate the schematic core
+(signoff/pending).
+
+32. Return mirror divides the fast gain
+=======================================
+
+The wide pfet mirror that returns GT's and GD's standing current (entry 23)
+hangs its drains on GP and GN, so its capacitance divides the step that CS
+passes, and the gain from IN to OP - ON at 5 MHz fell 3.9 to 4.5 % below the
+gain at 10 kHz at the four corners, against 2 % with PB units there. The
+own row gain_flatness is missed and listed in signoff/pending. A return of
+lower capacitance, or one taken at DP and DN, is the next step.

@@ -4,6 +4,7 @@
 
 import pytest
 
+import opcore
 import records
 
 OUTPUT = """mux tt: glitch_mv=0.40182, inp_mid=2.0658e-08..7.2066e-07, failures=0
@@ -175,8 +176,17 @@ def test_classify():
     assert records.classify("xcmp_xkp") == "Comparator clamps"
     assert records.classify("xout_xmrs2") == "Output follower, replica, sinks"
     assert records.classify("xpre_xhsn") == "Hysteresis switches"
-    assert records.classify("xout_xmdp") == "Output logic and driver"
+    assert records.classify("xout_xmdp") == "Output gate, level shifter and driver"
+    assert records.classify("xout_xmkpa") == "Output gate, level shifter and driver"
+    assert records.classify("xout_xmls2") == "Output restorer"
+    assert records.classify("xout_xmas") == "Output sleep hold"
     assert records.classify("xout_xnew") == records.UNCLASSIFIED
+
+
+def test_every_core_device_is_classified():
+    devices = [name for name, _ in opcore.core_transistors(records.ROOT)]
+    assert len(devices) > 50
+    assert [name for name in devices if records.classify(name) == records.UNCLASSIFIED] == []
 
 
 def test_margins_read_one_code():
