@@ -79,16 +79,28 @@ pending:
 # Records outside CI
 # -----------------------------------------------------------------------------
 # Each record is one signoff sim on at most three cores. Its command, output,
-# exit status and time go to build/records, and a failed run is recorded, not
-# stopped on. records-doc writes doc/records.rst from them.
+# exit status, time and design commit go to build/records, and a failed run is
+# recorded, not stopped on. records-doc writes doc/records.rst from them.
+# A trial takes smaller sets, for example
+#   make records RECORDS=build/trial RECORDS_DOC=build/trial/records.rst \
+#        FOUR=tt EXTREMES=ff_hot HOT=ff_hot CROSSING=ss_cold_lowrc TRIM_SAMPLES=2
 
-RECORDS  := build/records
-CROSSING := ss_cold,ss_cold_lowrc,ff_hot,ff_hot_highrc,ff_hot_low
+RECORDS      ?= build/records
+RECORDS_DOC  ?= doc/records.rst
+FOUR         ?= tt,ss_cold,ss_hot,ff_hot
+EXTREMES     ?= ss_cold,ff_hot
+HOT          ?= ss_hot,ff_hot
+CROSSING     ?= ss_cold,ss_cold_lowrc,ff_hot,ff_hot_highrc,ff_hot_low
+TRIM_SAMPLES ?= 30
 
+# The commit names the design. Uncommitted changes to what the benches read
+# are listed beside it, so a record can never pass for the commit alone.
 define record
 	@rm -rf $(RECORDS)/$(1) $(RECORDS)/$(1).*
 	@mkdir -p $(RECORDS)
 	@echo '$(SIGNOFF) sim $(2) --out $(RECORDS)/$(1)' > $(RECORDS)/$(1).cmd
+	@git rev-parse HEAD > $(RECORDS)/$(1).commit
+	@git status --porcelain -- spice benches signoff records ':!benches/records.py' > $(RECORDS)/$(1).changes
 	@echo "== $(1): $(SIGNOFF) sim $(2)"
 	@start=$$(date +%s); \
 	$(SIGNOFF) sim $(2) --out $(RECORDS)/$(1) > $(RECORDS)/$(1).out 2>&1; \
@@ -102,22 +114,22 @@ records:
 	@$(MAKE) --no-print-directory -j1 records-opcore records-supplies records-trim records-pulses records-crossings records-doc
 
 records-opcore: stimulus
-	$(call record,opcore,signoff/strobe.toml opcore --corner tt$(,)ss_cold$(,)ss_hot$(,)ff_hot --schematic -j 3)
-	$(call record,opcore_wide,signoff/strobe.toml opcore_wide --corner tt$(,)ss_cold$(,)ss_hot$(,)ff_hot --schematic -j 3)
+	$(call record,opcore,signoff/strobe.toml opcore --corner $(FOUR) --schematic -j 3)
+	$(call record,opcore_wide,signoff/strobe.toml opcore_wide --corner $(FOUR) --schematic -j 3)
 
 records-supplies: stimulus
-	$(call record,supplies_equal,signoff/strobe.toml channel power sleep --corner ss_cold$(,)ff_hot -j 3)
-	$(call record,supplies_vdda_low,signoff/strobe.toml channel power sleep --corner ss_cold$(,)ff_hot --at vdd=1.62 --at vddd=1.98 -j 3)
-	$(call record,supplies_vdda_high,signoff/strobe.toml channel power sleep --corner ss_cold$(,)ff_hot --at vdd=1.98 --at vddd=1.62 -j 3)
+	$(call record,supplies_equal,signoff/strobe.toml channel power sleep --corner $(EXTREMES) -j 3)
+	$(call record,supplies_vdda_low,signoff/strobe.toml channel power sleep --corner $(EXTREMES) --at vdd=1.62 --at vddd=1.98 -j 3)
+	$(call record,supplies_vdda_high,signoff/strobe.toml channel power sleep --corner $(EXTREMES) --at vdd=1.98 --at vddd=1.62 -j 3)
 
 records-trim:
 	$(call record,tempcheck,records/strobe_records.toml tempcheck --corner tt --at temp=-20$(,)27$(,)85 -j 3)
-	$(call record,trimtemp,records/strobe_records.toml trimtemp --corner tt -j 3)
+	$(call record,trimtemp,records/strobe_records.toml trimtemp --corner tt --samples $(TRIM_SAMPLES) -j 3)
 
 records-pulses: stimulus
-	$(call record,channel_2p8,signoff/strobe.toml channel --corner ss_hot$(,)ff_hot --at threshold_mv=2.8 -j 2)
-	$(call record,pulses_2p8,signoff/strobe.toml pulses --corner ss_hot$(,)ff_hot --at threshold_mv=2.8 -j 2)
-	$(call record,hysteresis_2p8,signoff/strobe.toml hysteresis --corner ss_hot$(,)ff_hot --at threshold_mv=2.8$(,)5 --samples 0 -j 3)
+	$(call record,channel_2p8,signoff/strobe.toml channel --corner $(HOT) --at threshold_mv=2.8 -j 2)
+	$(call record,pulses_2p8,signoff/strobe.toml pulses --corner $(HOT) --at threshold_mv=2.8 -j 2)
+	$(call record,hysteresis_2p8,signoff/strobe.toml hysteresis --corner $(HOT) --at threshold_mv=2.8$(,)5 --samples 0 -j 3)
 
 records-crossings:
 	$(call record,crossing_blocks,records/strobe_records.toml mux startup dac --corner $(CROSSING) -j 3)
@@ -125,7 +137,7 @@ records-crossings:
 	$(call record,crossing_wake,records/strobe_records.toml wake --corner $(CROSSING) -j 3)
 
 records-doc:
-	$(PYTHON) benches/records.py $(RECORDS) doc/records.rst
+	$(PYTHON) benches/records.py $(RECORDS) $(RECORDS_DOC)
 
 clean:
 	rm -rf build spec

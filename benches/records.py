@@ -21,6 +21,8 @@ CONFIG = "records/strobe_records.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PAIR = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER}))?(?:\(sigma ({NUMBER})\))?$")
 LINE = re.compile(r"^([a-z]\w*) ([^:]+): (.*)$")
+NETLIST = re.compile(r"^Not a sign-off\. (.+); runs in ")
+COMMIT = re.compile(r"^[0-9a-f]{40}$")
 LOGGED = re.compile(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 CODES = (0, 32, 63)
 LEVELS = ("op", "on", "xpre_dp", "xpre_dn", "xpre_gp", "xpre_gn", "xpre_tail", "cp", "cn",
@@ -46,14 +48,18 @@ class Run:
     prints the first figures of a long list only, so the rest are read from
     the bench's own log in the run's folder."""
 
-    def __init__(self, name, command, status, seconds, text, rows, folder=None):
+    def __init__(self, name, command, status, seconds, text, rows, folder=None, commit=None, changes=()):
         self.name, self.command, self.status, self.seconds = name, command, status, seconds
-        self.rows, self.folder = rows, folder
-        self.figures, self.failures, self.notes = {}, {}, []
+        self.rows, self.folder, self.commit, self.changes = rows, folder, commit, list(changes)
+        self.figures, self.failures, self.notes, self.netlist = {}, {}, [], None
         for line in text.split("\n"):
             self._read_line(line.rstrip())
 
     def _read_line(self, line):
+        netlist = NETLIST.match(line)
+        if netlist:
+            self.netlist = netlist[1]
+            return
         if line.startswith("SIGNOFF ") or line.startswith("Traceback"):
             self.notes.append(line)
             return
@@ -137,9 +143,10 @@ def read_rows(path):
 
 
 def read_run(folder, name):
-    """The run NAME in folder; a run that left no command, output, status or time is an error."""
+    """The run NAME in folder; a run that left no command, output, status,
+    time, commit or list of changes is an error."""
     parts = {}
-    for suffix in ("cmd", "out", "status", "seconds"):
+    for suffix in ("cmd", "out", "status", "seconds", "commit", "changes"):
         path = Path(folder) / f"{name}.{suffix}"
         if not path.exists():
             raise RecordError(f"{path} is missing: run make records first")
@@ -150,8 +157,11 @@ def read_run(folder, name):
         raise RecordError(f"{Path(folder) / name}: status or time is not a whole number") from None
     if not parts["cmd"].strip():
         raise RecordError(f"{Path(folder) / name}.cmd is empty")
+    if not COMMIT.match(parts["commit"].strip()):
+        raise RecordError(f"{Path(folder) / name}.commit holds no commit: {parts['commit'].strip()!r}")
+    changes = [line[3:] for line in parts["changes"].split("\n") if line.strip()]
     return Run(name, parts["cmd"].strip(), status, seconds, parts["out"], read_rows(Path(folder) / name / "spec" / "values.csv"),
-               Path(folder) / name)
+               Path(folder) / name, parts["commit"].strip(), changes)
 
 
 # -----------------------------------------------------------------------------
@@ -325,15 +335,62 @@ def sample_number(where):
 # Sections
 # -----------------------------------------------------------------------------
 
-def runs_section(runs):
+def library(config, root=ROOT):
+    """The [library] table of a configuration or of a file that it includes."""
+    pending = [config]
+    while pending:
+        data = tomllib.loads((Path(root) / pending.pop()).read_text())
+        if "library" in data:
+            return data["library"]
+        included = data.get("include", [])
+        pending += [included] if isinstance(included, str) else included
+    raise RecordError(f"{config} has no [library]")
+
+
+def netlist_cell(run):
+    """'schematic' when signoff printed that it simulated schematics alone,
+    otherwise what it printed, in bold."""
+    if run.netlist is None:
+        return "**not printed**"
+    return "schematic" if run.netlist.startswith("Schematic of ") else f"**{run.netlist}**"
+
+
+def runs_section(runs, cells, findings):
     total = sum(run.seconds for run in runs.values())
-    lines = title("1. Runs", "=")
+    commits = list(dict.fromkeys(run.commit for run in runs.values()))
+    lines = title("1. Design and runs", "=")
+    if len(commits) == 1:
+        lines += [f"The records come from the design at commit {commits[0]}."]
+    else:
+        lines += ["**The runs come from more than one commit of the design**, so each run's",
+                  "commit is given in the table below."]
+        findings.append(("Runs", "all", f"runs from {len(commits)} commits"))
+    if "layout" in cells:
+        findings.append(("Runs", "all", f"the configuration names layouts ({cells['layout']})"))
+    if "layout" not in cells and all(netlist_cell(run) == "schematic" for run in runs.values()):
+        lines += [f"Every cell ({', '.join(cells['cells'])}) is simulated from its schematic",
+                  "in spice/, with the estimated wire loads that the schematic carries. The",
+                  "configuration names no layout.", ""]
+    else:
+        lines += ["**Not every run simulated each cell from its schematic**, and the netlist",
+                  "that signoff printed for each run is given in the table below.", ""]
+    for run in runs.values():
+        if run.changes:
+            findings.append(("Runs", run.name, "uncommitted changes to " + ", ".join(run.changes)))
+            lines += [f"**Run {run.name} was made with uncommitted changes to {', '.join(run.changes)}.**", ""]
+        if netlist_cell(run) != "schematic":
+            findings.append(("Runs", run.name, f"netlist {netlist_cell(run).strip('*')}"))
     lines += ["Every record comes from one ``signoff sim`` run. The exact command, exit",
-              "status and time of each run are given in the table below. The runs went",
-              f"one after another, each on at most three cores, and took {total / 60:.0f} minutes in all.", ""]
-    rows = [[run.name, f"``{run.command}``", flagged(str(run.status), run.status != 0), f"{run.seconds / 60:.1f}"]
-            for run in runs.values()]
-    return lines + table(["Run", "Command", "Exit", "Minutes"], rows, [14, 66, 6, 8])
+              "status, netlist and time of each run are given in the table below. The",
+              f"runs went one after another, each on at most three cores, and took {total / 60:.0f} minutes",
+              "in all. An exit status of 1 means that a row was missed or a bench failed.", ""]
+    header, widths = ["Run", "Command", "Exit", "Netlist", "Minutes"], [14, 58, 6, 12, 8]
+    rows = [[run.name, f"``{run.command}``", flagged(str(run.status), run.status != 0), netlist_cell(run),
+             f"{run.seconds / 60:.1f}"] for run in runs.values()]
+    if len(commits) > 1:
+        header, widths = [*header, "Commit"], [*widths[:-1], 8, 12]
+        rows = [[*row, run.commit[:12]] for row, run in zip(rows, runs.values())]
+    return lines + table(header, rows, widths)
 
 
 def code_margins(run, bench, where):
@@ -436,39 +493,123 @@ def operating_section(runs, findings):
     return lines
 
 
-SUPPLY_RUNS = ("supplies_equal", "supplies_vdda_low", "supplies_vdda_high")
+SUPPLY_RUNS = {"supplies_equal": None, "supplies_vdda_low": (1.62, 1.98), "supplies_vdda_high": (1.98, 1.62)}
 
 
-def supplies_section(runs, bounds, findings):
+def load_corners(config, root=ROOT):
+    """{corner: {vdd, vddd, temp}} of a configuration and every file that it includes."""
+    corners, pending = {}, [config]
+    while pending:
+        data = tomllib.loads((Path(root) / pending.pop()).read_text())
+        included = data.get("include", [])
+        pending += [included] if isinstance(included, str) else included
+        for corner in data.get("corner", []):
+            corners[corner["name"]] = {"vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
+                                       "vddd": float(corner.get("params", {}).get("vddd", corner["vdd"]))}
+    return corners
+
+
+def settings(where, corners):
+    """(corner, {vdd, vddd, temp}) of a place such as 'ss_cold temp=85 vdd=1.62
+    vddd=1.98', with the corner's own values where the place sets none."""
+    words = where.split()
+    if not words or words[0] not in corners:
+        raise RecordError(f"place {where!r} names no known corner")
+    found = dict(corners[words[0]])
+    for word in words[1:]:
+        match = re.fullmatch(rf"(vdd|vddd|temp)=({NUMBER})", word)
+        if match:
+            found[match[1]] = float(match[2])
+        elif not re.fullmatch(rf"\w+=({NUMBER})", word):
+            raise RecordError(f"place {where!r} holds {word!r}")
+    return words[0], found
+
+
+def supply_points(runs, corners):
+    """{(corner, vdd, vddd): {bench or 'sleep TEMP': figures}} from every place
+    of the channel, power and sleep benches in the supply runs."""
+    points = {}
+    for run in runs:
+        for bench in ("channel", "power", "sleep"):
+            for where in run.places(bench):
+                corner, found = settings(where, corners)
+                key = bench if bench != "sleep" else f"sleep {found['temp']:g}"
+                figures = run.figures.get((bench, where))
+                if figures is None:
+                    figures = {"failed": run.failures[(bench, where)]}
+                points.setdefault((corner, found["vdd"], found["vddd"]), {}).setdefault(key, figures)
+    return points
+
+
+def current_cell(figures, name, bounds, scale=1.0, digits=2):
+    if figures is None:
+        return "not run", None
+    value = figures.get(name)
+    if value is None:
+        return "**missing**", None
+    value *= scale
+    text = f"{value:.{digits}f}" if digits is not None else f"{value:.3g}"
+    return flagged(text, judge(value, bounds) != "met"), value
+
+
+def supplies_section(runs, bounds, findings, corners):
+    supply_runs = [runs[name] for name in SUPPLY_RUNS]
+    points = supply_points(supply_runs, corners)
+    record = "Supplies"
     lines = title("3. Supplies at opposite ends", "=")
     lines += ["The channel, power and sleep benches are run with VDDA and VDDD at opposite",
-              "ends of their range, and with both at the corner's supply for reference.",
-              "The power bench holds IN at the baseline, so HIT is low, and takes both",
-              "supply currents awake. The sleep row sets 85 C at every corner, so the",
-              "sleep figures at ss_cold are taken at 85 C.", ""]
-    lines += [f"The channel's errors (limit {bound_text(bounds['function'])}), the supply currents awake and the sleep",
-              f"current of both supplies (limit {bound_text(bounds['sleep_current'], 'uA')}), in uA, are given in the table below.", ""]
+              "ends of their range, both ways, and with both at the corner's supply for",
+              "reference. The power bench holds IN at the baseline, so HIT is low, and",
+              "takes both supply currents awake. The sleep row (sleep_current) sets 85 C at",
+              "every corner, so ss_cold's sleep current is also taken at 85 C. The own",
+              "rows sleep_split_vdda_low, sleep_split_vddd_low and vddd_idle add points at",
+              "the corner's temperature and with both supplies at one end.", ""]
+    lines += ["The channel's errors, the supply currents awake and the sleep current of",
+              "both supplies are given in the table below. The limits are",
+              f"{bound_text(bounds['function'])} errors (function), {bound_text(bounds['vddd_idle'], 'nA')} of VDDD current awake",
+              f"(vddd_idle, in nA here) and {bound_text(bounds['sleep_current'], 'uA')} asleep (sleep_current).", ""]
+    ordered = {}
+    for corner in dict.fromkeys(corner for corner, _, _ in points):
+        own = (corners[corner]["vdd"], corners[corner]["vddd"])
+        pairs = [own, *[pair for pair in SUPPLY_RUNS.values() if pair]]
+        pairs += sorted(pair for found, *pair in points if found == corner and tuple(pair) not in pairs)
+        for pair in pairs:
+            ordered[(corner, *pair)] = points.get((corner, *pair), {})
+    temperatures = sorted({float(key.split()[1]) for found in points.values() for key in found if key.startswith("sleep")}, reverse=True)
+    vddd_bound = tuple(None if bound is None else bound * 1000 for bound in bounds["vddd_idle"])
     rows = []
-    for name in SUPPLY_RUNS:
-        run = runs[name]
-        corners = list(dict.fromkeys(where.split()[0] for bench in ("channel", "power", "sleep") for where in run.places(bench)))
-        for corner in corners:
-            channel, power, sleep = (run.place(bench, corner) for bench in ("channel", "power", "sleep"))
-            supplies = " ".join((channel or power or sleep).split()[1:]) or "supplies equal"
-            errors = run.figure("channel", channel, "errors")
-            total = run.figure("sleep", sleep, "current_ua")
+    for (corner, vdd, vddd), found in ordered.items():
+        label = f"{corner} VDDA {vdd:g} V, VDDD {vddd:g} V"
+        expected = (vdd, vddd) in [(corners[corner]["vdd"], corners[corner]["vddd"]), *[pair for pair in SUPPLY_RUNS.values() if pair]]
+        cells = []
+        channel = found.get("channel")
+        if channel is None and expected:
+            cells.append("**missing**")
+            findings.append((record, label, "channel bench gave no figures"))
+        elif channel is None:
+            cells.append("not run")
+        else:
+            errors = channel.get("errors")
+            cells.append(flagged(number(errors, 0), judge(errors, bounds["function"]) != "met"))
             if judge(errors, bounds["function"]) != "met":
-                findings.append(("Supplies", f"{corner} {supplies}", f"channel errors {number(errors, 0)}"))
-            if judge(total, bounds["sleep_current"]) != "met":
-                findings.append(("Supplies", f"{corner} {supplies}", f"sleep current {number(total, 2)} uA, {bound_text(bounds['sleep_current'], 'uA')}"))
-            rows.append([f"{corner} {supplies}",
-                         flagged(number(errors, 0), judge(errors, bounds["function"]) != "met"),
-                         number(run.figure("power", power, "vdda_current_ua")),
-                         number(run.figure("power", power, "vddd_current_ua"), 2),
-                         flagged(number(total, 2), judge(total, bounds["sleep_current"]) != "met"),
-                         number(run.figure("sleep", sleep, "vdda_sleep_ua"), 2),
-                         number(run.figure("sleep", sleep, "vddd_sleep_ua"), 2)])
-    lines += table(["Corner and supplies", "Channel errors", "VDDA awake", "VDDD awake", "Sleep", "Sleep, VDDA", "Sleep, VDDD"], rows)
+                findings.append((record, label, f"channel errors {number(errors, 0)}: {number(channel.get('missing'), 0)} missing, "
+                                 f"{number(channel.get('extra'), 0)} extra, {number(channel.get('stuck'), 0)} stuck"
+                                 if errors is not None else "channel errors missing: " + channel.get("failed", "")))
+        power = found.get("power")
+        cells.append(current_cell(power, "vdda_current_ua", (None, None), digits=1)[0])
+        text, value = current_cell(power, "vddd_current_ua", vddd_bound, 1000, None)
+        cells.append(text)
+        if power is not None and judge(value, vddd_bound) != "met":
+            findings.append((record, label, f"VDDD current awake {text.strip('*')} nA, {bound_text(vddd_bound, 'nA')}"))
+        for temperature in temperatures:
+            text, value = current_cell(found.get(f"sleep {temperature:g}"), "current_ua", bounds["sleep_current"], digits=3)
+            cells.append(text)
+            if found.get(f"sleep {temperature:g}") is not None and judge(value, bounds["sleep_current"]) != "met":
+                findings.append((record, label, f"sleep current at {temperature:g} C {text.strip('*')} uA, "
+                                 f"{bound_text(bounds['sleep_current'], 'uA')}"))
+        rows.append([label, *cells])
+    lines += table(["Corner and supplies", "Channel errors", "VDDA awake, uA", "VDDD awake, nA",
+                    *[f"Sleep at {temperature:g} C, uA" for temperature in temperatures]], rows)
     for name in SUPPLY_RUNS:
         lines += failure_lines(runs[name], ("channel", "power", "sleep"))
     return lines
@@ -669,11 +810,12 @@ RUNS = ("opcore", "opcore_wide",
         "crossing_blocks", "crossing_delay", "crossing_wake")
 
 
-def document(folder, config=CONFIG, root=ROOT):
+def document(folder, command="python3 benches/records.py build/records doc/records.rst", config=CONFIG, root=ROOT):
     runs = {name: read_run(folder, name) for name in RUNS}
     bounds = load_bounds(config, root)
+    cells = library(config, root)
     lines = [".. Generated by benches/records.py from the runs of make records:",
-             "   python3 benches/records.py build/records doc/records.rst", ""]
+             f"   {command}", ""]
     lines += title("Corner records", "=", over=True)
     lines += ["The channel is signed off at tt, ss_cold, ss_hot and ff_hot, with both",
               "supplies equal. These records look past those rows at the core's operating",
@@ -685,7 +827,7 @@ def document(folder, config=CONFIG, root=ROOT):
               "the output that ``make records`` leaves in build/records. It is not edited",
               "by hand.", ""]
     findings = []
-    for section in (runs_section(runs), operating_section(runs, findings), supplies_section(runs, bounds, findings),
+    for section in (runs_section(runs, cells, findings), operating_section(runs, findings), supplies_section(runs, bounds, findings, load_corners(config, root)),
                     trim_section(runs, bounds, findings), crossing_section(runs, bounds, findings), findings_section(findings)):
         lines += section
     return "\n".join(lines).rstrip() + "\n"
@@ -695,7 +837,7 @@ def main(argv):
     if len(argv) != 3:
         print("usage: records.py RUN_FOLDER OUTPUT", file=sys.stderr)
         return 2
-    text = document(argv[1])
+    text = document(argv[1], " ".join(["python3", "benches/records.py", *argv[1:]]))
     Path(argv[2]).write_text(text)
     return 0
 

@@ -2,6 +2,8 @@
 # test_records.py    known answers for the records document
 # =============================================================================
 
+from pathlib import Path
+
 import pytest
 
 import opcore
@@ -20,11 +22,17 @@ def run(text=OUTPUT, rows=None):
     return records.Run("example", "signoff sim x", 0, 60, text, rows or {})
 
 
-def write_run(folder, name, text=OUTPUT, status="0\n", seconds="61\n", values=None):
+COMMIT = "0123456789abcdef0123456789abcdef01234567"
+SCHEMATIC = "Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, strobe_mux, strobe_bias, strobe_dac, strobe_core; runs in build/x/spec\n"
+
+
+def write_run(folder, name, text=OUTPUT, status="0\n", seconds="61\n", values=None, commit=COMMIT, changes=""):
     (folder / f"{name}.cmd").write_text(f"signoff sim signoff/strobe.toml {name} --out build/records/{name}\n")
     (folder / f"{name}.out").write_text(text)
     (folder / f"{name}.status").write_text(status)
     (folder / f"{name}.seconds").write_text(seconds)
+    (folder / f"{name}.commit").write_text(commit + "\n")
+    (folder / f"{name}.changes").write_text(changes)
     if values is not None:
         (folder / name / "spec").mkdir(parents=True)
         (folder / name / "spec" / "values.csv").write_text(values)
@@ -93,6 +101,31 @@ def test_read_run_with_values(tmp_path):
 def test_read_run_missing_output_fails(tmp_path):
     write_run(tmp_path, "mux")
     (tmp_path / "mux.out").unlink()
+    with pytest.raises(records.RecordError):
+        records.read_run(tmp_path, "mux")
+
+
+def test_read_run_commit_and_changes(tmp_path):
+    write_run(tmp_path, "mux", changes=" M spice/strobe_output.spice\n?? benches/new.sp\n")
+    found = records.read_run(tmp_path, "mux")
+    assert found.commit == COMMIT
+    assert found.changes == ["spice/strobe_output.spice", "benches/new.sp"]
+    assert found.netlist == "Schematic of strobe_mux"
+
+
+def test_read_run_without_commit_fails(tmp_path):
+    write_run(tmp_path, "mux")
+    (tmp_path / "mux.commit").unlink()
+    with pytest.raises(records.RecordError):
+        records.read_run(tmp_path, "mux")
+    write_run(tmp_path, "mux", commit="fatal: not a git repository")
+    with pytest.raises(records.RecordError):
+        records.read_run(tmp_path, "mux")
+
+
+def test_read_run_without_changes_list_fails(tmp_path):
+    write_run(tmp_path, "mux")
+    (tmp_path / "mux.changes").unlink()
     with pytest.raises(records.RecordError):
         records.read_run(tmp_path, "mux")
 
@@ -298,7 +331,7 @@ def write_all(folder, samples=30):
                          "wake ff_hot_low: ready_worst_us=1.2, settle_worst_us=1.1, wake_us=1.2\n",
     }
     for name, text in outputs.items():
-        write_run(folder, name, text, "1\n" if name in ("opcore", "channel_2p8") else "0\n",
+        write_run(folder, name, text + SCHEMATIC, "1\n" if name in ("opcore", "channel_2p8") else "0\n",
                   values=trim_values(samples) if name == "trimtemp" else None)
 
 
@@ -309,7 +342,7 @@ def test_document_known_answers(tmp_path):
     assert "``signoff sim signoff/strobe.toml opcore_wide --out build/records/opcore_wide``" in text
     assert "**-12.0** (XMCT1)" in text
     assert "**no trip up to 150 mV**" in text
-    assert "**9.06**" in text and "ss_cold supplies equal" in text
+    assert "**9.060**" in text and "     - 1.200" in text and "ss_cold VDDA 1.62 V, VDDD 1.62 V" in text
     assert "3.2 (tt sample 7)" in text
     assert "**9.10**" in text and "6.00" in text
     assert "never uses {threshold_mv}" in text
@@ -320,10 +353,63 @@ def test_document_known_answers(tmp_path):
     assert "Comparator tail: XMCT1 in triode by 12.0 mV" in failures
     assert "XMIN1" not in failures and "XMDP" not in failures
     assert "no trip up to 150 mV" in failures
-    assert "sleep current 9.06 uA, at most 2 uA" in failures and "sleep current 1.20" not in failures
+    assert "sleep current at 85 C 9.060 uA, at most 2 uA" in failures and "sleep current at 85 C 1.200" not in failures
     assert "1 of 30 samples miss at most 3, worst 3.2 at tt sample 7" in failures
     assert "3 missing, 0 extra, 0 stuck of 7 crossings" in failures
     assert "Core delay at 20 mV, ns 9.10, at most 8" in failures and "6.00" not in failures
+
+
+def test_document_names_design_and_netlist(tmp_path):
+    write_all(tmp_path)
+    text = records.document(tmp_path, "python3 benches/records.py build/trial build/trial/records.rst")
+    assert "   python3 benches/records.py build/trial build/trial/records.rst" in text
+    assert f"design at commit {COMMIT}" in text
+    assert text.count("     - schematic") == len(records.RUNS)
+    assert "Runs" not in text.split("6. Failures")[1]
+
+
+def test_document_flags_other_commits_changes_and_netlists(tmp_path):
+    write_all(tmp_path)
+    write_run(tmp_path, "tempcheck", CHECK + SCHEMATIC, commit="f" * 40, changes=" M spice/strobe_preamp.spice\n")
+    write_run(tmp_path, "crossing_wake", "wake ss_cold: wake_us=0.95\n")
+    write_run(tmp_path, "crossing_delay", "delay ss_cold threshold_mv=20: delay_ns=7\n"
+              "Not a sign-off. Configured netlists; runs in build/x/spec\n")
+    text = records.document(tmp_path)
+    failures = text.split("6. Failures")[1]
+    assert "more than one commit" in text and "     - ffffffffffff" in text
+    assert "uncommitted changes to spice/strobe_preamp.spice" in failures
+    assert "crossing_wake" in failures and "netlist not printed" in failures
+    assert "crossing_delay\n     - netlist Configured netlists" in failures
+    assert "Every cell" not in text
+
+
+def test_library():
+    assert records.library(records.CONFIG)["cells"] == ["strobe_mux", "strobe_bias", "strobe_dac", "strobe_core"]
+
+
+def test_library_with_a_layout_is_flagged(tmp_path):
+    for name in ("signoff/strobe.toml", "signoff/strobe.limits.toml", records.CONFIG):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text((records.ROOT / name).read_text())
+    own = tmp_path / "signoff" / "strobe.toml"
+    own.write_text(own.read_text().replace("[library]\n", '[library]\nlayout = "build/gds/{cell}.gds"\n'))
+    write_all(tmp_path)
+    text = records.document(tmp_path, root=tmp_path)
+    assert "the configuration names layouts (build/gds/{cell}.gds)" in text.split("6. Failures")[1]
+
+
+def test_document_supplies(tmp_path):
+    write_all(tmp_path)
+    write_run(tmp_path, "supplies_vdda_high", "power ss_cold vdd=1.98 vddd=1.62: vdda_current_ua=400.0, vddd_current_ua=0.004\n"
+              "channel ff_hot vdd=1.98 vddd=1.62: errors=2, events=19, hit_pulses=17, missing=2, extra=0, stuck=0\n" + SCHEMATIC)
+    text = records.document(tmp_path)
+    section = text.split("3. Supplies")[1].split("4. Trim")[0]
+    failures = text.split("6. Failures")[1]
+    assert "Sleep at 85 C, uA" in section and "Sleep at -20 C, uA" not in section
+    assert "VDDD current awake 6.2e+03 nA, at most 10 nA" in failures
+    assert "VDDD current awake 4 nA" not in failures
+    assert "ss_cold VDDA 1.98 V, VDDD 1.62 V\n     - channel bench gave no figures" in failures
+    assert "ff_hot VDDA 1.98 V, VDDD 1.62 V\n     - channel errors 2: 2 missing, 0 extra, 0 stuck" in failures
 
 
 def test_nothing_failed():
@@ -348,3 +434,51 @@ def test_failures_name_project_paths_relatively():
     lines = records.failure_lines(run(text), ("opcore",))
     assert lines[2] == "- opcore at tt: the command of bench opcore exited with 1: RuntimeError: ngspice failed in build/x.log"
     assert records.failure_lines(run(text), ("mux",)) == []
+
+
+# -----------------------------------------------------------------------------
+# Supplies
+# -----------------------------------------------------------------------------
+
+CORNERS = {"ss_cold": {"vdd": 1.62, "vddd": 1.62, "temp": -20.0}, "ff_hot": {"vdd": 1.98, "vddd": 1.98, "temp": 85.0}}
+
+
+def test_project_corners():
+    corners = records.load_corners(records.CONFIG)
+    assert corners["ss_cold"] == {"vdd": 1.62, "vddd": 1.62, "temp": -20.0}
+    assert corners["ff_hot_low"] == {"vdd": 1.62, "vddd": 1.62, "temp": 85.0}
+
+
+def test_settings_of_a_place():
+    assert records.settings("ss_cold temp=85 vdd=1.98 vddd=1.62", CORNERS) == ("ss_cold", {"vdd": 1.98, "vddd": 1.62, "temp": 85.0})
+    assert records.settings("ff_hot threshold_mv=2.8", CORNERS) == ("ff_hot", {"vdd": 1.98, "vddd": 1.98, "temp": 85.0})
+
+
+def test_settings_refuse_unknown_corner_and_garbled_words():
+    with pytest.raises(records.RecordError):
+        records.settings("ss_hot vdd=1.62", CORNERS)
+    with pytest.raises(records.RecordError):
+        records.settings("ss_cold vdd=low", CORNERS)
+    with pytest.raises(records.RecordError):
+        records.settings("", CORNERS)
+
+
+def test_supply_points_of_a_recorded_run():
+    text = (Path(__file__).parent / "cases" / "supplies_equal.out").read_text()
+    points = records.supply_points([run(text)], CORNERS)
+    assert sorted(points) == [("ff_hot", 1.62, 1.62), ("ff_hot", 1.62, 1.98), ("ff_hot", 1.98, 1.62), ("ff_hot", 1.98, 1.98)]
+    own = points[("ff_hot", 1.98, 1.98)]
+    assert own["channel"]["errors"] == 0
+    assert own["power"]["vddd_current_ua"] == pytest.approx(0.00015922)
+    assert own["sleep 85"]["current_ua"] == pytest.approx(0.065229)
+    assert points[("ff_hot", 1.62, 1.98)]["sleep 85"]["current_ua"] == pytest.approx(0.057902)
+    assert "channel" not in points[("ff_hot", 1.62, 1.98)]
+
+
+def test_supply_points_keep_the_first_run_and_its_failures():
+    first = run("power ss_cold vdd=1.62 vddd=1.98: vddd_current_ua=0.004\n")
+    second = run("power ss_cold vdd=1.62 vddd=1.98: vddd_current_ua=0.009\n"
+                 "channel ss_cold vdd=1.62 vddd=1.98: the deck of bench channel failed\n")
+    points = records.supply_points([first, second], CORNERS)
+    assert points[("ss_cold", 1.62, 1.98)]["power"]["vddd_current_ua"] == pytest.approx(0.004)
+    assert points[("ss_cold", 1.62, 1.98)]["channel"] == {"failed": "the deck of bench channel failed"}
