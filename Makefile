@@ -19,7 +19,7 @@ all: channel
 # -----------------------------------------------------------------------------
 # Main run: the whole channel at typical
 # -----------------------------------------------------------------------------
-channel: stimulus
+channel: stimulus layout
 	$(SIGNOFF) sim signoff/strobe.toml channel --corner tt
 
 # -----------------------------------------------------------------------------
@@ -50,7 +50,7 @@ stimulus-check: stimulus
 # -----------------------------------------------------------------------------
 # Test run: build, own tests, then every sign-off configuration
 # -----------------------------------------------------------------------------
-test: setup stimulus-check pytest signoff pending
+test: setup stimulus-check layout pytest signoff pending
 
 # pytest is the one package the tests need beyond the machine's tools.
 setup:

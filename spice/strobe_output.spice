@@ -78,13 +78,4 @@ XMKPB  SB   SA   VDDD VDDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.12 as=
 XMDP   HIT  SA   VDDD VDDD sky130_fd_pr__pfet_01v8     W=6    L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 20 fF and an inverter in 0.1 ns; long for leakage at ff_hot
 XMDN   HIT  SA   VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ HIT falls only on release
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-CWFO   FO   VSS 5f   $ estimated wire load
-CWXL   XL   VSS 3f   $ estimated wire load
-CWXH   XH   VSS 3f   $ estimated wire load
-CWHA   HA   VSS 3f   $ estimated wire load
-CWHB   HB   VSS 3f   $ estimated wire load
-
 .ends strobe_output

@@ -105,19 +105,30 @@ at best SIGNOFF OPEN, and the channel is not signed off.
 
 The core is drawn by one Magic script, `layout/strobe_core.tcl`, from the
 kit's device generators. `make layout` runs it and writes
-`build/gds/strobe_core.gds`, which is never committed, and `make plot`
-renders `doc/strobe_core_layout.png` from it. The script needs Magic 8.3, and
-the plot a Python with the klayout module (`PYTHON_EXE`).
+`build/gds/strobe_core.gds`, which CI builds and which is never committed, and
+`make plot` renders `doc/strobe_core_layout.png` from it. The script needs
+Magic 8.3, and the plot a Python with the klayout module (`PYTHON_EXE`).
 
-Devices are placed in rows from the bottom up: the output stage, then the
-comparator, then the preamplifier. Each row of the output stage takes its
-gates from the channel above it and hands its outputs to the channel below.
+Devices are placed in rows from the bottom up: the output stage above a 10 um
+band kept free for its level shifter and sleep pull-up, then the comparator,
+then the preamplifier. Each row of the output stage takes its gates from the
+channel above it and hands its outputs to the channel below, so every stage
+meets the next in one channel and only the restorer's latch nodes cross a
+row. XCR lies beside the stages that run on VR.
+
 The comparator's loads are split in halves and mirrored about the swing
-clamps, and the pair lies above them as an ABBA array. The input pair, GT and
-GD form one common-centroid array of the lvt unit with dummies, on either side
-of the followers, which sit in their own p-wells over deep n-well. Every
-res_high_po segment of the preamplifier is the RL unit, and XCSP and XCSN lie
-over their own side's RL and RS, with the bottom plate on DP and DN. The
+clamps at the centre of their row, with the clamp bias at the row's ends, and
+the pair lies above them as an ABBA array. The input pair, GT and GD form one
+common-centroid array of the lvt unit with dummies, in two rows on either
+side of the followers, which sit in their own p-wells over deep n-well. The
+hysteresis switches and the inverter that makes HA share a row with the input
+side's drains, and HB climbs to them on a strap whose neighbouring columns
+are kept free. Every res_high_po segment of the preamplifier is the RL unit,
+and XCSP and XCSN lie over their own side's RL and RS, with the bottom plate
+on DP and DN.
+
+A fast node takes the inner stripes of a multi-finger device, and repeated
+sink units on a fast node are drawn as the fingers of one device. The
 comparator and the output stage are tables of one line a device, so a device
 is added or resized by editing its row.
 
