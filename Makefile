@@ -100,7 +100,7 @@ define record
 	@mkdir -p $(RECORDS)
 	@echo '$(SIGNOFF) sim $(2) --out $(RECORDS)/$(1)' > $(RECORDS)/$(1).cmd
 	@git rev-parse HEAD > $(RECORDS)/$(1).commit
-	@git status --porcelain -- spice benches signoff records ':!benches/records.py' > $(RECORDS)/$(1).changes
+	@git status --porcelain -- spice layout benches signoff records ':!benches/records.py' > $(RECORDS)/$(1).changes
 	@echo "== $(1): $(SIGNOFF) sim $(2)"
 	@start=$$(date +%s); \
 	$(SIGNOFF) sim $(2) --out $(RECORDS)/$(1) > $(RECORDS)/$(1).out 2>&1; \
@@ -111,27 +111,27 @@ endef
 
 # The runs go one after another, whatever -j make was given.
 records:
-	@$(MAKE) --no-print-directory -j1 records-opcore records-supplies records-trim records-pulses records-crossings records-doc
+	@$(MAKE) --no-print-directory -j1 records-opcore records-supplies records-pulses records-crossings records-trim records-doc
 
 records-opcore: stimulus
 	$(call record,opcore,signoff/strobe.toml opcore --corner $(FOUR) --schematic -j 3)
 	$(call record,opcore_wide,signoff/strobe.toml opcore_wide --corner $(FOUR) --schematic -j 3)
 
-records-supplies: stimulus
+records-supplies: stimulus layout
 	$(call record,supplies_equal,signoff/strobe.toml channel power sleep --corner $(EXTREMES) -j 3)
 	$(call record,supplies_vdda_low,signoff/strobe.toml channel power sleep --corner $(EXTREMES) --at vdd=1.62 --at vddd=1.98 -j 3)
 	$(call record,supplies_vdda_high,signoff/strobe.toml channel power sleep --corner $(EXTREMES) --at vdd=1.98 --at vddd=1.62 -j 3)
 
-records-trim:
+records-trim: layout
 	$(call record,tempcheck,records/strobe_records.toml tempcheck --corner tt --at temp=-20$(,)27$(,)85 -j 3)
 	$(call record,trimtemp,records/strobe_records.toml trimtemp --corner tt --samples $(TRIM_SAMPLES) -j 3)
 
-records-pulses: stimulus
+records-pulses: stimulus layout
 	$(call record,channel_2p8,signoff/strobe.toml channel --corner $(HOT) --at threshold_mv=2.8 -j 2)
 	$(call record,pulses_2p8,signoff/strobe.toml pulses --corner $(HOT) --at threshold_mv=2.8 -j 2)
 	$(call record,hysteresis_2p8,signoff/strobe.toml hysteresis --corner $(HOT) --at threshold_mv=2.8$(,)5 --samples 0 -j 3)
 
-records-crossings:
+records-crossings: layout
 	$(call record,crossing_blocks,records/strobe_records.toml mux startup dac --corner $(CROSSING) -j 3)
 	$(call record,crossing_delay,records/strobe_records.toml delay --corner $(CROSSING) --at threshold_mv=20 -j 3)
 	$(call record,crossing_wake,records/strobe_records.toml wake --corner $(CROSSING) -j 3)

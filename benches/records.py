@@ -233,7 +233,7 @@ ANALOG = [
     ("Comparator pair", r"xcmp_xmc[pn]"),
     ("Comparator tail", r"xcmp_xmct\d+"),
     ("Comparator tail bias", r"xcmp_xmc(b\d+|d)"),
-    ("Comparator loads", r"xcmp_xm[lx][pn]"),
+    ("Comparator loads", r"xcmp_xm[lx][pn][ab]?"),
     ("Comparator clamps", r"xcmp_xk\w+"),
     ("Output follower, replica, sinks", r"xout_xm[fr](s\d+)?"),
 ]

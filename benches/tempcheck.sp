@@ -19,33 +19,30 @@ VIN    SIN   0     1.0
 * -----------------------------------------------------------------------------
 * The first point is at the corner's temperature. The next two set the option
 * after a reset, the last one shows that a reset alone brings back the
-* corner's temperature. VDDA current and DP follow the bias cell, the devices
-* and the res_high_po loads.
+* corner's temperature. VDDA current follows the bias cell, the devices and
+* the res_high_po loads, and needs no probe inside the core, which may be
+* extracted.
 .control
-save v(xch.xcore.xpre.dp) i(vdda)
+save i(vdda)
 op
 let supply_corner_ua = -i(vdda)*1e6
-let dp_corner_v = v(xch.xcore.xpre.dp)
-print supply_corner_ua dp_corner_v
+print supply_corner_ua
 
 reset
 option temp=-20
 op
 let supply_cold_ua = -i(vdda)*1e6
-let dp_cold_v = v(xch.xcore.xpre.dp)
-print supply_cold_ua dp_cold_v
+print supply_cold_ua
 
 reset
 option temp=85
 op
 let supply_hot_ua = -i(vdda)*1e6
-let dp_hot_v = v(xch.xcore.xpre.dp)
-print supply_hot_ua dp_hot_v
+print supply_hot_ua
 
 reset
 op
 let supply_reset_ua = -i(vdda)*1e6
-let dp_reset_v = v(xch.xcore.xpre.dp)
-print supply_reset_ua dp_reset_v
+print supply_reset_ua
 .endc
 .end

@@ -207,6 +207,7 @@ def test_classify():
     assert records.classify("xpre_xmfp") == "Preamp followers"
     assert records.classify("xcmp_xmct6") == "Comparator tail"
     assert records.classify("xcmp_xkp") == "Comparator clamps"
+    assert records.classify("xcmp_xmxpb") == "Comparator loads"
     assert records.classify("xout_xmrs2") == "Output follower, replica, sinks"
     assert records.classify("xpre_xhsn") == "Hysteresis switches"
     assert records.classify("xout_xmdp") == "Output gate, level shifter and driver"
