@@ -3,8 +3,8 @@
 # records.py    writes doc/records.rst from the record runs
 # =============================================================================
 """Reads the runs that `make records` leaves in build/records (NAME.cmd,
-NAME.out, NAME.status, NAME.seconds and NAME/spec/values.csv) and writes
-doc/records.rst.
+.out, .status, .seconds, .commit, .changes and NAME/spec/values.csv) and
+writes doc/records.rst.
 
 Run from the project root: python3 benches/records.py build/records doc/records.rst
 """
@@ -12,6 +12,7 @@ Run from the project root: python3 benches/records.py build/records doc/records.
 import csv
 import re
 import sys
+import textwrap
 import tomllib
 from collections import namedtuple
 from pathlib import Path
@@ -51,7 +52,7 @@ class Run:
     def __init__(self, name, command, status, seconds, text, rows, folder=None, commit=None, changes=()):
         self.name, self.command, self.status, self.seconds = name, command, status, seconds
         self.rows, self.folder, self.commit, self.changes = rows, folder, commit, list(changes)
-        self.figures, self.failures, self.notes, self.netlist = {}, {}, [], None
+        self.figures, self.failures, self.notes, self.netlist, self.missed = {}, {}, [], None, []
         for line in text.split("\n"):
             self._read_line(line.rstrip())
 
@@ -64,6 +65,8 @@ class Run:
             self.notes.append(line)
             return
         match = LINE.match(line)
+        if match and match[1] == "row" and ", missed" in match[2]:
+            self.missed.append(match[2].split(",")[0])
         if not match or match[1] == "row":
             return
         bench, where, body = match[1], match[2].strip(), match[3]
@@ -218,7 +221,8 @@ def bound_text(bounds, unit=""):
 # Core devices
 # -----------------------------------------------------------------------------
 # Devices are named BLOCK_INSTANCE, as opcore.py prints them. Switches, logic
-# stages and the upper devices of series stacks may sit in triode by design.
+# stages, the comparator's latch and the upper devices of series stacks may sit
+# in triode by design.
 
 ANALOG = [
     ("Preamp pair", r"xpre_xm(in|rf)\d+"),
@@ -233,11 +237,12 @@ ANALOG = [
     ("Comparator pair", r"xcmp_xmc[pn]"),
     ("Comparator tail", r"xcmp_xmct\d+"),
     ("Comparator tail bias", r"xcmp_xmc(b\d+|d)"),
-    ("Comparator loads", r"xcmp_xm[lx][pn][ab]?"),
+    ("Comparator diode loads", r"xcmp_xml[pn][ab]?"),
     ("Comparator clamps", r"xcmp_xk\w+"),
     ("Output follower, replica, sinks", r"xout_xm[fr](s\d+)?"),
 ]
 APART = [
+    ("Comparator cross-coupled loads", r"xcmp_xmx[pn][ab]?"),
     ("Hysteresis sink stacks", r"xpre_xhi\d+"),
     ("Hysteresis switches", r"xpre_xhs[nd]"),
     ("Output first stage", r"xout_xma[pn]\d*"),
@@ -286,6 +291,15 @@ def smallest_by_group(device_margins):
 # reStructuredText
 # -----------------------------------------------------------------------------
 
+def series(words):
+    words = list(words)
+    return " and ".join(words) if len(words) < 3 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def paragraph(text):
+    return textwrap.wrap(text, 78, break_on_hyphens=False) + [""]
+
+
 def title(text, rule, over=False):
     line = rule * len(text)
     return [line, text, line, ""] if over else [text, line, ""]
@@ -319,6 +333,10 @@ def margin_cell(entry):
     return f"{flagged(f'{value:.1f}', value < 0)} ({device.split('_', 1)[1].upper()})"
 
 
+def relative(text):
+    return text.replace(f"{ROOT}/", "")
+
+
 def failure_lines(run, benches):
     """The run's failures of benches and its own notes, with paths relative to the project."""
     lines = [f"- {bench} at {where}: {message}" for (bench, where), message in run.failures.items() if bench in benches]
@@ -335,60 +353,94 @@ def sample_number(where):
 # Sections
 # -----------------------------------------------------------------------------
 
-def library(config, root=ROOT):
-    """The [library] table of a configuration or of a file that it includes."""
-    pending = [config]
+def load_config(config, root=ROOT):
+    """Every table of a configuration and of the files that it includes, in
+    one list each; the first [library] found stands."""
+    found, pending = {"library": None, "cell": [], "corner": [], "spec": []}, [config]
     while pending:
         data = tomllib.loads((Path(root) / pending.pop()).read_text())
-        if "library" in data:
-            return data["library"]
         included = data.get("include", [])
         pending += [included] if isinstance(included, str) else included
-    raise RecordError(f"{config} has no [library]")
+        found["library"] = found["library"] or data.get("library")
+        for key in ("cell", "corner", "spec"):
+            found[key] += data.get(key, [])
+    if found["library"] is None:
+        raise RecordError(f"{config} has no [library]")
+    return found
 
 
-def netlist_cell(run):
-    """'schematic' when signoff printed that it simulated schematics alone,
-    otherwise what it printed, in bold."""
+def drawn_cells(config, root=ROOT):
+    """{cell: its [[cell]] entry} of every cell that the configuration gives a layout."""
+    return {cell["name"]: cell for cell in load_config(config, root)["cell"] if "layout" in cell}
+
+
+def extracted(run, drawn):
+    """The drawn cells that the run simulated from their layouts: those that
+    signoff did not list as schematics although the run's netlists hold them."""
+    printed = set(run.netlist.removeprefix("Schematic of ").split(", "))
+    netlists = [path.read_text(errors="replace").lower() for path in Path(run.folder or ".").glob("spec/*/*/cells.spice")] \
+        if run.folder else []
+    return [name for name in drawn if name not in printed and any(f".subckt {name.lower()} " in text for text in netlists)]
+
+
+def netlist_cell(run, drawn):
+    """'schematic', or 'schematic, CELL extracted', from what signoff printed;
+    anything else is in bold."""
     if run.netlist is None:
         return "**not printed**"
-    return "schematic" if run.netlist.startswith("Schematic of ") else f"**{run.netlist}**"
+    if not run.netlist.startswith("Schematic of "):
+        return f"**{run.netlist}**"
+    return ", ".join(["schematic", *[f"{name} extracted" for name in extracted(run, drawn)]])
 
 
-def runs_section(runs, cells, findings):
+def wire_loads(root=ROOT):
+    """{schematic: its estimated wire-load capacitors} in spice/, leaving out those with none."""
+    counts = {path.stem: len(re.findall(r"(?im)^C\w+ .*estimated wire load", path.read_text()))
+              for path in sorted((Path(root) / "spice").glob("*.spice"))}
+    return {name: count for name, count in counts.items() if count}
+
+
+def runs_section(runs, config, root, findings):
     total = sum(run.seconds for run in runs.values())
     commits = list(dict.fromkeys(run.commit for run in runs.values()))
+    drawn = drawn_cells(config, root)
+    cells = {run.name: netlist_cell(run, drawn) for run in runs.values()}
     lines = title("1. Design and runs", "=")
     if len(commits) == 1:
-        lines += [f"The records come from the design at commit {commits[0]}."]
+        text = f"The records come from the design at commit {commits[0]}."
     else:
-        lines += ["**The runs come from more than one commit of the design**, so each run's",
-                  "commit is given in the table below."]
+        text = "**The runs come from more than one commit of the design**, so each run's commit is given in the table below."
         findings.append(("Runs", "all", f"runs from {len(commits)} commits"))
-    if "layout" in cells:
-        findings.append(("Runs", "all", f"the configuration names layouts ({cells['layout']})"))
-    if "layout" not in cells and all(netlist_cell(run) == "schematic" for run in runs.values()):
-        lines += [f"Every cell ({', '.join(cells['cells'])}) is simulated from its schematic",
-                  "in spice/, with the estimated wire loads that the schematic carries. The",
-                  "configuration names no layout.", ""]
-    else:
-        lines += ["**Not every run simulated each cell from its schematic**, and the netlist",
-                  "that signoff printed for each run is given in the table below.", ""]
+    loads = wire_loads(root)
+    text += (" Each cell is simulated from its schematic in spice/ unless the table below marks it extracted."
+             " Estimated wire loads are placed in "
+             + (", ".join(f"{name} ({count} capacitors)" for name, count in loads.items()) if loads else "no schematic")
+             + ", and the other schematics carry none.")
+    used = list(dict.fromkeys(name for run in runs.values() if run.netlist and run.netlist.startswith("Schematic of ")
+                              for name in extracted(run, drawn)))
+    for name in used:
+        text += (f" An extracted {name} comes from its layout, {drawn[name]['layout']}, which ``make layout`` builds"
+                 f" from the script in layout/ at that commit, with parasitics {drawn[name].get('parasitics', 'none')!r}.")
+    lines += paragraph(text)
     for run in runs.values():
         if run.changes:
             findings.append(("Runs", run.name, "uncommitted changes to " + ", ".join(run.changes)))
             lines += [f"**Run {run.name} was made with uncommitted changes to {', '.join(run.changes)}.**", ""]
-        if netlist_cell(run) != "schematic":
-            findings.append(("Runs", run.name, f"netlist {netlist_cell(run).strip('*')}"))
-    lines += ["Every record comes from one ``signoff sim`` run. The exact command, exit",
-              "status, netlist and time of each run are given in the table below. The",
-              f"runs went one after another, each on at most three cores, and took {total / 60:.0f} minutes",
-              "in all. An exit status of 1 means that a row was missed or a bench failed.", ""]
-    header, widths = ["Run", "Command", "Exit", "Netlist", "Minutes"], [14, 58, 6, 12, 8]
-    rows = [[run.name, f"``{run.command}``", flagged(str(run.status), run.status != 0), netlist_cell(run),
-             f"{run.seconds / 60:.1f}"] for run in runs.values()]
+        if cells[run.name].startswith("**") and (run.figures or run.netlist):
+            findings.append(("Runs", run.name, f"netlist {cells[run.name].strip('*')}"))
+    lines += paragraph("Every record comes from one ``signoff sim`` run. The exact command, exit status, netlist and "
+                       "time of each run are given in the table below, with the rows that signoff reported missed. "
+                       f"The runs went one after another, each on at most three cores, and took {total / 60:.0f} minutes "
+                       "in all. A run exits with 1 when a row is missed or a bench fails, and with 2 when signoff "
+                       "refuses the command. signoff applies each row to the corners and settings that a run gives, "
+                       "so a row is reported missed wherever a record takes it outside its own corners, such as power "
+                       "(typical alone) at ff_hot. The sections below judge each figure against the rows that hold "
+                       "for it.")
+    header, widths = ["Run", "Command", "Exit", "Rows missed", "Netlist", "Minutes"], [12, 44, 5, 13, 16, 6]
+    rows = [[run.name, f"``{run.command}``", flagged(str(run.status), run.status != 0), ", ".join(run.missed) or "none",
+             cells[run.name], f"{run.seconds / 60:.1f}"] for run in runs.values()]
     if len(commits) > 1:
-        header, widths = [*header, "Commit"], [*widths[:-1], 8, 12]
+        header, widths = [*header, "Commit"], [12, 38, 5, 11, 14, 6, 10]
         rows = [[*row, run.commit[:12]] for row, run in zip(rows, runs.values())]
     return lines + table(header, rows, widths)
 
@@ -404,6 +456,14 @@ def code_margins(run, bench, where):
         if found[code] == {}:
             raise RecordError(f"{run.name}: {bench} at {where} printed no margin for code {code}")
     return found
+
+
+def latch_state(run, bench, where, code):
+    """Which side of the comparator's latch the operating point found."""
+    cp, cn = (run.figure(bench, where, f"level_{code}_{node}_v") for node in ("cp", "cn"))
+    if cp is None or cn is None:
+        return "a latch state that was not printed"
+    return "the hit state (CP above CN)" if cp > cn else "the idle state (CN above CP)"
 
 
 def no_trip(run, bench, where, code):
@@ -423,11 +483,16 @@ def margin_tables(run, bench, where):
     def cells(label):
         return [no_trip(run, bench, where, code) if by_code[code] is None else margin_cell(by_code[code].get(label)) for code in CODES]
 
-    lines = [f"The rising trips of codes 0, 32 and 63 are {trips[0]}, {trips[1]} and {trips[2]}.",
-             "The smallest margin of each analog group is given in the table below.", ""]
+    states = {code: latch_state(run, bench, where, code) for code in CODES if by_code[code] is not None}
+    text = f"The rising trips of codes 0, 32 and 63 are {trips[0]}, {trips[1]} and {trips[2]}."
+    for state in dict.fromkeys(states.values()):
+        codes = [str(code) for code, found in states.items() if found == state]
+        text += f" At the trip of code{'s' * (len(codes) > 1)} {series(codes)} the operating point holds {state}."
+    lines = paragraph(text) + ["The smallest margin of each analog group is given in the table below.", ""]
     lines += table(header, [[label, *cells(label)] for label, _ in ANALOG])
-    lines += ["The switches, logic stages and series stacks, which may sit in triode by",
-              "design, are listed apart in the table below.", ""]
+    lines += ["The comparator's cross-coupled loads, switches, logic stages and series",
+              "stacks can sit in triode by design and are listed apart in the table below.",
+              "A cross-coupled load that holds its side of the latch has little Vds.", ""]
     lines += table(header, [[label, *cells(label)] for label in apart])
     lines += ["The levels of the core's inner nodes, in V, are given in the table below.", ""]
     lines += table(["Node", *[f"Code {code}" for code in CODES]],
@@ -454,11 +519,14 @@ def operating_section(runs, findings):
               "either side of the setting, runs each code on its own so that a code that",
               "does not trip leaves the others measured, and reads its logs without",
               "ngspice's notes, which arrive on stderr and can split a printed value.",
-              "The tables below come from opcore_wide.py.", ""]
+              "The tables below come from opcore_wide.py. Both benches run with",
+              "``--schematic``, because their probes name the schematic's devices, so they",
+              "see the core without the capacitance of its layout.", ""]
     if plain.failures or plain.notes or plain.status:
         lines += [f"opcore.py gave no figures (exit status {plain.status}).", ""]
         lines += failure_lines(plain, ("opcore",))
-        findings += [(record, where, "opcore.py gave no figures") for where in plain.places("opcore")]
+        findings += [(record, where, "opcore.py gave no figures: " + relative(plain.failures.get(("opcore", where), "no failure printed")).split("; see ")[0])
+                     for where in plain.places("opcore")]
     else:
         lines += ["opcore.py gave figures at every corner.", ""]
 
@@ -541,6 +609,11 @@ def supply_points(runs, corners):
     return points
 
 
+def milli(bounds):
+    """Bounds in uA as bounds in nA."""
+    return tuple(None if bound is None else bound * 1000 for bound in bounds)
+
+
 def current_cell(figures, name, bounds, scale=1.0, digits=2):
     if figures is None:
         return "not run", None
@@ -566,8 +639,8 @@ def supplies_section(runs, bounds, findings, corners):
               "the corner's temperature and with both supplies at one end.", ""]
     lines += ["The channel's errors, the supply currents awake and the sleep current of",
               "both supplies are given in the table below. The limits are",
-              f"{bound_text(bounds['function'])} errors (function), {bound_text(bounds['vddd_idle'], 'nA')} of VDDD current awake",
-              f"(vddd_idle, in nA here) and {bound_text(bounds['sleep_current'], 'uA')} asleep (sleep_current).", ""]
+              f"{bound_text(bounds['function'])} errors (function), {bound_text(milli(bounds['vddd_idle']), 'nA')} of VDDD current awake",
+              f"(vddd_idle) and {bound_text(bounds['sleep_current'], 'uA')} asleep (sleep_current).", ""]
     ordered = {}
     for corner in dict.fromkeys(corner for corner, _, _ in points):
         own = (corners[corner]["vdd"], corners[corner]["vddd"])
@@ -576,7 +649,7 @@ def supplies_section(runs, bounds, findings, corners):
         for pair in pairs:
             ordered[(corner, *pair)] = points.get((corner, *pair), {})
     temperatures = sorted({float(key.split()[1]) for found in points.values() for key in found if key.startswith("sleep")}, reverse=True)
-    vddd_bound = tuple(None if bound is None else bound * 1000 for bound in bounds["vddd_idle"])
+    vddd_bound = milli(bounds["vddd_idle"])
     rows = []
     for (corner, vdd, vddd), found in ordered.items():
         label = f"{corner} VDDA {vdd:g} V, VDDD {vddd:g} V"
@@ -602,7 +675,7 @@ def supplies_section(runs, bounds, findings, corners):
         if power is not None and judge(value, vddd_bound) != "met":
             findings.append((record, label, f"VDDD current awake {text.strip('*')} nA, {bound_text(vddd_bound, 'nA')}"))
         for temperature in temperatures:
-            text, value = current_cell(found.get(f"sleep {temperature:g}"), "current_ua", bounds["sleep_current"], digits=3)
+            text, value = current_cell(found.get(f"sleep {temperature:g}"), "current_ua", bounds["sleep_current"], digits=None)
             cells.append(text)
             if found.get(f"sleep {temperature:g}") is not None and judge(value, bounds["sleep_current"]) != "met":
                 findings.append((record, label, f"sleep current at {temperature:g} C {text.strip('*')} uA, "
@@ -722,19 +795,37 @@ def trim_section(runs, bounds, findings):
     rows = []
     for where in pulses.places("pulses"):
         counts = [pulses.figure("pulses", where, name) for name in ("events", "hit_pulses", "missing", "extra", "stuck", "errors")]
-        rows.append([where, *[number(value, 0) for value in counts[:-1]],
-                     flagged(number(counts[-1], 0), judge(counts[-1], bounds["function"]) != "met")])
-        if judge(counts[-1], bounds["function"]) != "met":
+        if ("pulses", where) in pulses.failures:
+            rows.append([where, *["**stopped**"] * len(counts)])
+        else:
+            rows.append([where, *[number(value, 0) for value in counts[:-1]],
+                         flagged(number(counts[-1], 0), judge(counts[-1], bounds["function"]) != "met")])
+        if ("pulses", where) in pulses.failures:
+            findings.append(("Trim over temperature", where, f"pulses bench stopped: {relative(pulses.failures[('pulses', where)])}"))
+        elif judge(counts[-1], bounds["function"]) != "met":
             findings.append(("Trim over temperature", where, f"pulses bench: {number(counts[2], 0)} missing, "
                              f"{number(counts[3], 0)} extra, {number(counts[4], 0)} stuck of {number(counts[0], 0)} crossings"))
     lines += table(["Corner", "Crossings", "HIT pulses", "Missing", "Extra", "Stuck", "Errors"], rows)
+    if any(("pulses", where) in pulses.failures for where in pulses.places("pulses")):
+        lines += paragraph("Before its stimulus the bench checks, at the operating point with IN at the baseline, that HIT is "
+                           "low and CN is at least 0.2 V above CP. A run marked stopped failed that check, so the channel "
+                           "was not idle at the baseline, and it counted no pulses.")
     lines += failure_lines(pulses, ("pulses",))
 
     lines += ["The hysteresis bench takes any setting. The untrimmed channel's rising trip",
               "less its setting, its release point and its hysteresis, in mV, are given",
               "at 2.8 and 5 mV in the table below.", ""]
-    rows = [[where, *[number(hysteresis.figure("hysteresis", where, name), 2) for name in ("trip_error_mv", "release_mv", "hysteresis_mv")]]
-            for where in hysteresis.places("hysteresis")]
+    rows = []
+    for where in hysteresis.places("hysteresis"):
+        release = hysteresis.figure("hysteresis", where, "release_mv")
+        missed = judge(release, bounds["release_margin"]) != "met"
+        rows.append([where, number(hysteresis.figure("hysteresis", where, "trip_error_mv"), 2), flagged(number(release, 2), missed),
+                     number(hysteresis.figure("hysteresis", where, "hysteresis_mv"), 2)])
+        if missed:
+            findings.append(("Trim over temperature", where, f"release point {number(release, 2)} mV, "
+                             f"{bound_text(bounds['release_margin'], 'mV')} (release_margin)"))
+    lines += [f"A release point under {bound_text(bounds['release_margin'], 'mV').removeprefix('at least ')} (release_margin) is in bold. At or below 0 mV HIT",
+              "cannot fall while IN sits at the baseline.", ""]
     lines += table(["Corner and setting", "Trip error", "Release", "Hysteresis"], rows)
     lines += failure_lines(hysteresis, ("hysteresis",))
     return lines
@@ -813,7 +904,6 @@ RUNS = ("opcore", "opcore_wide",
 def document(folder, command="python3 benches/records.py build/records doc/records.rst", config=CONFIG, root=ROOT):
     runs = {name: read_run(folder, name) for name in RUNS}
     bounds = load_bounds(config, root)
-    cells = library(config, root)
     lines = [".. Generated by benches/records.py from the runs of make records:",
              f"   {command}", ""]
     lines += title("Corner records", "=", over=True)
@@ -821,13 +911,13 @@ def document(folder, command="python3 benches/records.py build/records doc/recor
               "supplies equal. These records look past those rows at the core's operating",
               "points, the supplies at opposite ends, the trim held over temperature and",
               "corners that cross process, supply, temperature and passives. They are run",
-              "on the schematic by ``make records``, outside CI. Failures are recorded as",
-              "they came out, and no circuit was changed for them.", "",
+              "by ``make records``, outside CI, on the netlists that section 1 names.",
+              "Failures are recorded as they came out, and no circuit was changed for them.", "",
               "This file is generated by benches/records.py (``make records-doc``) from",
               "the output that ``make records`` leaves in build/records. It is not edited",
               "by hand.", ""]
     findings = []
-    for section in (runs_section(runs, cells, findings), operating_section(runs, findings), supplies_section(runs, bounds, findings, load_corners(config, root)),
+    for section in (runs_section(runs, config, root, findings), operating_section(runs, findings), supplies_section(runs, bounds, findings, load_corners(config, root)),
                     trim_section(runs, bounds, findings), crossing_section(runs, bounds, findings), findings_section(findings)):
         lines += section
     return "\n".join(lines).rstrip() + "\n"

@@ -66,6 +66,13 @@ def test_missing_figure_is_none():
     assert run().figure("dac", "tt", "failures") is None
 
 
+def test_missed_rows():
+    found = run(OUTPUT + "row power, missed on the schematic: 869.3 uW (at most 600) at ff_hot\n"
+                "row sleep_current, met on the schematic: 0.083 uA (at most 2) at ff_hot temp=85\n")
+    assert found.missed == ["power"]
+    assert run().missed == []
+
+
 def test_failure_and_refusal_lines():
     found = run(OUTPUT + "SIGNOFF ERROR: the deck of bench channel never uses {threshold_mv}\n")
     assert found.failures == {("opcore", "tt"): "the command of bench opcore exited with 1: RuntimeError: ngspice failed"}
@@ -207,7 +214,8 @@ def test_classify():
     assert records.classify("xpre_xmfp") == "Preamp followers"
     assert records.classify("xcmp_xmct6") == "Comparator tail"
     assert records.classify("xcmp_xkp") == "Comparator clamps"
-    assert records.classify("xcmp_xmxpb") == "Comparator loads"
+    assert records.classify("xcmp_xmxpb") == "Comparator cross-coupled loads"
+    assert records.classify("xcmp_xmlna") == "Comparator diode loads"
     assert records.classify("xout_xmrs2") == "Output follower, replica, sinks"
     assert records.classify("xpre_xhsn") == "Hysteresis switches"
     assert records.classify("xout_xmdp") == "Output gate, level shifter and driver"
@@ -238,6 +246,19 @@ def test_smallest_by_group_in_both_orders():
     backward = dict(reversed(list(forward.items())))
     for values in (forward, backward):
         assert records.smallest_by_group(values) == {"Comparator tail": ("xcmp_xmct2", -12.0), "Preamp pair": ("xpre_xmin1", 300.0)}
+
+
+def test_latch_state_in_both_orders():
+    found = run("opcore_wide tt: level_0_cp_v=1.47, level_0_cn_v=1.20, level_32_cp_v=1.20, level_32_cn_v=1.47, level_63_cp_v=1.4\n")
+    assert records.latch_state(found, "opcore_wide", "tt", 0) == "the hit state (CP above CN)"
+    assert records.latch_state(found, "opcore_wide", "tt", 32) == "the idle state (CN above CP)"
+    assert records.latch_state(found, "opcore_wide", "tt", 63) == "a latch state that was not printed"
+
+
+def test_series():
+    assert records.series(["0"]) == "0"
+    assert records.series(["0", "32"]) == "0 and 32"
+    assert records.series(["0", "32", "63"]) == "0, 32 and 63"
 
 
 def test_margin_cell_marks_triode():
@@ -343,7 +364,7 @@ def test_document_known_answers(tmp_path):
     assert "``signoff sim signoff/strobe.toml opcore_wide --out build/records/opcore_wide``" in text
     assert "**-12.0** (XMCT1)" in text
     assert "**no trip up to 150 mV**" in text
-    assert "**9.060**" in text and "     - 1.200" in text and "ss_cold VDDA 1.62 V, VDDD 1.62 V" in text
+    assert "**9.06**" in text and "     - 1.2\n" in text and "ss_cold VDDA 1.62 V, VDDD 1.62 V" in text
     assert "3.2 (tt sample 7)" in text
     assert "**9.10**" in text and "6.00" in text
     assert "never uses {threshold_mv}" in text
@@ -354,7 +375,8 @@ def test_document_known_answers(tmp_path):
     assert "Comparator tail: XMCT1 in triode by 12.0 mV" in failures
     assert "XMIN1" not in failures and "XMDP" not in failures
     assert "no trip up to 150 mV" in failures
-    assert "sleep current at 85 C 9.060 uA, at most 2 uA" in failures and "sleep current at 85 C 1.200" not in failures
+    assert "opcore.py gave no figures: the command of bench opcore exited with 1: RuntimeError: ngspice failed" in failures
+    assert "sleep current at 85 C 9.06 uA, at most 2 uA" in failures and "sleep current at 85 C 1.2" not in failures
     assert "1 of 30 samples miss at most 3, worst 3.2 at tt sample 7" in failures
     assert "3 missing, 0 extra, 0 stuck of 7 crossings" in failures
     assert "Core delay at 20 mV, ns 9.10, at most 8" in failures and "6.00" not in failures
@@ -364,7 +386,7 @@ def test_document_names_design_and_netlist(tmp_path):
     write_all(tmp_path)
     text = records.document(tmp_path, "python3 benches/records.py build/trial build/trial/records.rst")
     assert "   python3 benches/records.py build/trial build/trial/records.rst" in text
-    assert f"design at commit {COMMIT}" in text
+    assert f"design at commit {COMMIT}" in " ".join(text.split())
     assert text.count("     - schematic") == len(records.RUNS)
     assert "Runs" not in text.split("6. Failures")[1]
 
@@ -377,40 +399,74 @@ def test_document_flags_other_commits_changes_and_netlists(tmp_path):
               "Not a sign-off. Configured netlists; runs in build/x/spec\n")
     text = records.document(tmp_path)
     failures = text.split("6. Failures")[1]
-    assert "more than one commit" in text and "     - ffffffffffff" in text
+    assert "more than one commit" in " ".join(text.split()) and "     - ffffffffffff" in text
     assert "uncommitted changes to spice/strobe_preamp.spice" in failures
     assert "crossing_wake" in failures and "netlist not printed" in failures
     assert "crossing_delay\n     - netlist Configured netlists" in failures
     assert "Every cell" not in text
 
 
-def test_library():
-    assert records.library(records.CONFIG)["cells"] == ["strobe_mux", "strobe_bias", "strobe_dac", "strobe_core"]
+def test_drawn_cells():
+    drawn = records.drawn_cells(records.CONFIG)
+    assert list(drawn) == ["strobe_core"]
+    assert drawn["strobe_core"]["layout"] == "build/gds/strobe_core.gds"
 
 
-def test_library_with_a_layout_is_flagged(tmp_path):
-    for name in ("signoff/strobe.toml", "signoff/strobe.limits.toml", records.CONFIG):
-        (tmp_path / name).parent.mkdir(exist_ok=True)
-        (tmp_path / name).write_text((records.ROOT / name).read_text())
-    own = tmp_path / "signoff" / "strobe.toml"
-    own.write_text(own.read_text().replace("[library]\n", '[library]\nlayout = "build/gds/{cell}.gds"\n'))
+def netlist_run(folder, printed, subcircuits):
+    place = folder / "spec" / "delay" / "tt"
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "cells.spice").write_text("".join(f".subckt {name} A B\n.ends\n" for name in subcircuits))
+    return records.Run("x", "c", 0, 1, f"delay tt: delay_ns=3\nNot a sign-off. {printed}; runs in build/x/spec\n", {}, folder)
+
+
+def test_netlist_of_each_run(tmp_path):
+    drawn = {"strobe_core": {"layout": "build/gds/strobe_core.gds"}}
+    core = netlist_run(tmp_path / "a", "Schematic of strobe_mux, strobe_bias", ["strobe_mux", "strobe_bias", "STROBE_CORE"])
+    assert records.netlist_cell(core, drawn) == "schematic, strobe_core extracted"
+    plain = netlist_run(tmp_path / "b", "Schematic of strobe_mux, strobe_core", ["strobe_mux", "strobe_core"])
+    assert records.netlist_cell(plain, drawn) == "schematic"
+    unused = netlist_run(tmp_path / "c", "Schematic of strobe_mux", ["strobe_mux"])
+    assert records.netlist_cell(unused, drawn) == "schematic"
+    other = netlist_run(tmp_path / "d", "Extracted netlists", ["strobe_core"])
+    assert records.netlist_cell(other, drawn) == "**Extracted netlists**"
+    assert records.netlist_cell(run("delay tt: delay_ns=3\n"), drawn) == "**not printed**"
+
+
+def test_wire_loads(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "a.spice").write_text("CWDP   DP   VSS 20f  $ estimated wire load\nXCR VR VSS cap W=8 L=8\n"
+                                                "* CWOP is an estimated wire load\ncwon ON VSS 25f $ Estimated wire load and well\n")
+    (tmp_path / "spice" / "b.spice").write_text("C1 a 0 1f\n")
+    assert records.wire_loads(tmp_path) == {"a": 2}
+
+
+def test_document_names_extracted_core(tmp_path):
     write_all(tmp_path)
-    text = records.document(tmp_path, root=tmp_path)
-    assert "the configuration names layouts (build/gds/{cell}.gds)" in text.split("6. Failures")[1]
-
-
-def test_document_supplies(tmp_path):
-    write_all(tmp_path)
-    write_run(tmp_path, "supplies_vdda_high", "power ss_cold vdd=1.98 vddd=1.62: vdda_current_ua=400.0, vddd_current_ua=0.004\n"
-              "channel ff_hot vdd=1.98 vddd=1.62: errors=2, events=19, hit_pulses=17, missing=2, extra=0, stuck=0\n" + SCHEMATIC)
+    place = tmp_path / "crossing_delay" / "spec" / "delay" / "ss_cold_threshold_mv_20"
+    place.mkdir(parents=True)
+    (place / "cells.spice").write_text(".subckt strobe_core INP VBL\n.ends\n")
+    write_run(tmp_path, "crossing_delay", "delay ss_cold threshold_mv=20: delay_ns=7\n"
+              "Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, strobe_mux, strobe_bias, strobe_dac; runs in x\n")
     text = records.document(tmp_path)
-    section = text.split("3. Supplies")[1].split("4. Trim")[0]
+    assert "     - schematic, strobe_core extracted" in text
+    flat = " ".join(text.split())
+    assert "An extracted strobe_core comes from its layout, build/gds/strobe_core.gds" in flat
+    assert "Estimated wire loads are placed in " in flat
+    assert "netlist" not in text.split("6. Failures")[1]
+
+
+def test_document_channel_that_cannot_release(tmp_path):
+    write_all(tmp_path)
+    write_run(tmp_path, "pulses_2p8", "pulses ff_hot threshold_mv=2.8: ngspice: Error: CN is not 0.2 V above CP before the stimulus; "
+              f"see {records.ROOT}/build/records/pulses_2p8/run.log\n" + SCHEMATIC)
+    write_run(tmp_path, "hysteresis_2p8", "hysteresis ff_hot threshold_mv=2.8: hysteresis_mv=3.09, trip_error_mv=0.13, release_mv=-0.16\n"
+              "hysteresis ff_hot threshold_mv=5.0: hysteresis_mv=3.09, trip_error_mv=0.10, release_mv=2.02\n" + SCHEMATIC)
+    text = records.document(tmp_path)
     failures = text.split("6. Failures")[1]
-    assert "Sleep at 85 C, uA" in section and "Sleep at -20 C, uA" not in section
-    assert "VDDD current awake 6.2e+03 nA, at most 10 nA" in failures
-    assert "VDDD current awake 4 nA" not in failures
-    assert "ss_cold VDDA 1.98 V, VDDD 1.62 V\n     - channel bench gave no figures" in failures
-    assert "ff_hot VDDA 1.98 V, VDDD 1.62 V\n     - channel errors 2: 2 missing, 0 extra, 0 stuck" in failures
+    assert "   * - ff_hot threshold_mv=2.8\n     - **stopped**\n" in text
+    assert "pulses bench stopped: ngspice: Error: CN is not 0.2 V above CP before the stimulus; see build/records/pulses_2p8/run.log" in failures
+    assert "release point -0.16 mV, at least 1 mV (release_margin)" in failures
+    assert "release point 2.02" not in failures
 
 
 def test_nothing_failed():

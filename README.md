@@ -173,6 +173,12 @@ list; CI runs it through `.ci/run`:
 
     make test
 
+The records outside CI (operating points, split supplies, trim over
+temperature and corner crossings) run one after another and are written into
+`doc/records.rst`:
+
+    make records
+
 ## Files
 
 | Folder | Content |
@@ -180,5 +186,6 @@ list; CI runs it through `.ci/run`:
 | `spice/` | one block a file |
 | `benches/` | ngspice decks, command benches and their measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `records/` | the records' configuration, with its extra corners and trim rows over temperature |
 | `tests/` | tests of the measurement code, own cases and planted faults |
-| `doc/` | design review and design failure records |
+| `doc/` | design review, design failure records and the corner records |
