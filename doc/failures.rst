@@ -385,15 +385,110 @@ a channel and HA and HB in its middle, which leaves 0.05 fF between them. The
 extracted hysteresis at tt and the 5 mV setting is 2.32 mV and the rising
 trip reads 0.5 mV low.
 
-32. Return mirror divides the fast gain
+32. Return mirror divides the slow gain
 =======================================
 
-The wide pfet mirror that returns GT's and GD's standing current (entry 23)
-hangs its drains on GP and GN, so its capacitance divides the step that CS
-passes, and the gain from IN to OP - ON at 5 MHz fell 3.9 to 4.5 % below the
-gain at 10 kHz at the four corners, against 2 % with PB units there. The
-own row gain_flatness is missed and listed in signoff/pending. A return of
-lower capacitance, or one taken at DP and DN, is the next step.
+With the wide return mirror of entry 23 the gain from IN to OP - ON rose from
+10 kHz to 5 MHz by 4.23 % at tt, 3.93 % at ss_cold, 4.49 % at ss_hot and
+4.10 % at ff_hot (noise bench at the 20 mV setting and code 32, runs
+base_noise_CORNER), which missed the own row gain_flatness. The gain at
+5 MHz was the higher one, so the mirror's capacitance, which can only lower
+the fast gain, was not the cause.
+
+RS and CS divide the signal from DP onto GP together with whatever else hangs
+on GP, and likewise on the other side. A conductance G there lowers the slow
+gain by G x RS and a capacitance C lowers the fast gain by C / CS. At 5 MHz,
+1.5 times the corner of RS and CS, about two thirds of the difference shows.
+A copy of the noise bench with a zero-volt source in series with each branch
+gave the conductances below at tt and 10 kHz. The followers add 4.5 fF and
+the wire load 10 fF to each node.
+
+=====  ==============  ===========  ===============
+Node   Devices         Conductance  Slow gain lost
+=====  ==============  ===========  ===============
+GP     XMPP1, XMPP2    1.78 uS      4.4 %
+GP     XMTH            1.15 uS      2.9 %
+GN     XMPN1, XMPN2    5.04 uS      12.5 %
+GN     XMDM            0.19 uS      0.5 %
+=====  ==============  ===========  ===============
+
+At the baseline GD leaves no shift current on RS at code 32, so GN sits at DN,
+0.14 to 0.18 V under VDDA over the four corners, where the mirror's pfets are
+not saturated. Swept alone, a side of two W=16 L=1 units drew 5 to 9 uS at
+0.14 V and about 2 uS at 0.2 V, and units of W=100 L=2 still drew 2.6 to
+3.8 uS at 0.14 V, so no size of mirror is stiff with that headroom. The
+attempts below were made on copies of the noise bench on the schematic and
+give the flatness at tt, ss_cold, ss_hot and ff_hot.
+
+==========================================  ===========================  ==========================================
+Change                                      Flatness                     Note
+==========================================  ===========================  ==========================================
+Mirror units W=64 L=4                       3.05, 3.51, 2.33, 2.45 %
+Mirror units W=100 L=4                      6.59, 6.88, 5.54, 5.90 %     fast gain now the lower
+Mirror units W=64 L=2                       0.67, 0.85, 0.46, 0.56 %     GP rises 1.3 % and GN falls 2.6 % at tt
+XMTH cascoded                               3.51, 3.05, 3.62, 3.58 %
+XMTH cascoded, mirror units W=8 L=1         6.64, 5.61, 6.89, 6.89 %
+As above, 7.5 uA returned                   0.23, 0.23, 0.31, 0.18 %     OP and ON 56 mV lower at ss_cold
+As above, followers W=96                    0.56, 0.54, 0.49, 0.60 %     delay 4.58 ns at ss_cold and 50 mV
+==========================================  ===========================  ==========================================
+
+The W=64 L=2 mirror met the row only because the two sides erred in opposite
+directions, which moves with the setting and the trim code. The last row
+(runs f96_noise and f96_delay) is flat, but the delay bench steps IN from
+50 mV under the trip to 10 mV over it, so each percent by which the fast gain
+exceeds the slow adds 0.6 mV to the 10 mV overdrive. Going from a rise of
+3.1 % to a fall of 0.8 % at the 50 mV setting cost 0.43 ns.
+
+The repair gives the mirror headroom and then balances what is left:
+
+- The return was cut from 10 to 8.3 uA a side (five W=6 L=1 units a side
+  against three diode units on the one NB unit), so 1.7 uA stays on RS and
+  GN sits 0.18 to 0.23 V under VDDA at the baseline.
+- The followers went from W=16 to W=48, whose lower Vgs restores OP and ON.
+- XMTH and XMTB are cascoded by nfet_01v8 units of W=2 L=0.5 with their gates
+  on VDDA, which takes GT's conductance off GP. XMTH keeps 0.2 V above Vdsat
+  at ss_cold and code 0.
+- The mirror's units are small, so that their capacitance roughly balances
+  their remaining conductance. At tt GP keeps 97.5 % of the signal at both
+  10 kHz and 5 MHz, and GN 95.2 and 96.1 %.
+
+Units of W=4 and W=8 gave delays of 4.28 and 4.49 ns at ss_cold and 50 mV.
+W=4 left 1.6 to 1.8 % at the 5 mV setting and W=8 a gain that falls with
+frequency, so W=6 was kept. The figures before and after come from the runs
+base_BENCH and fix_BENCH (the tail node from opcore, with IN at the trip).
+
+==============================================  ==========================  ==========================
+Figure                                          Before                      After
+==============================================  ==========================  ==========================
+Flatness at tt, ss_cold, ss_hot, ff_hot         4.23, 3.93, 4.49, 4.10 %    0.45, 0.42, 0.55, 0.39 %
+Noise at tt, ss_cold, ss_hot, ff_hot            185, 174, 202, 198 uV       177, 167, 194, 189 uV
+Tail at ss_cold and 50 mV, codes 0 and 32       0.095, 0.139 V              0.098, 0.143 V
+Delay at ss_cold and 50 mV                      4.15 ns                     4.38 ns
+Power at tt                                     589.3 uW                    589.3 uW
+==============================================  ==========================  ==========================
+
+The balance rests on the mirror's conductance, which rises as GN nears VDDA
+with the trim code. At the 20 mV setting code 48 gives 1.9 to 3.0 % and
+code 63 gives 5.3 to 10.6 %, against 9 to 19 % for code 63 before at the 5
+and 50 mV settings. Trimmed channels sit within about 10 codes of mid scale.
+The extracted core carried 18 and 25 fF on GP and GN (entry 30) against the
+schematic's 10 fF, which lowers the fast gain by about 0.5 %, so the
+schematic's small rise leaves room for the wiring.
+
+The drawn core must follow the schematic:
+
+==================  ===================================  ====================================
+Devices             Before                               After
+==================  ===================================  ====================================
+Return mirror       XMPD, XMPP1-2, XMPN1-2, W=16 L=1     XMPD1-3, XMPP1-5, XMPN1-5, W=6 L=1
+Followers           XMFP, XMFN, W=16 L=0.25              XMFP, XMFN, W=48 L=0.25
+GT cascodes         none                                 XMCH, XMCB, nfet_01v8 W=2 L=0.5
+==================  ===================================  ====================================
+
+This repair was made on the schematic before the core was drawn with the
+wire loads removed, and it is not yet in spice/strobe_preamp.spice or the
+layout. The drawn core keeps the wide mirror, and the own row stays missed
+(signoff/pending).
 
 33. PB copies drawn as fingers drew more current
 ================================================
