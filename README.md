@@ -68,34 +68,46 @@ exists.
 
 ## Results
 
-The table below gives the worst figure of each row from one whole run of
-`signoff run signoff/strobe.toml` on the schematic with its estimated wire
-loads (the drawn core is not yet in the sign-off; see Layout). The corners
-are tt, ss_cold, ss_hot and ff_hot of `signoff/strobe.limits.toml`; rows with
-samples ran 30 fixed-seed mismatch samples at tt.
+The table below gives the worst figure of each row from two whole runs of
+`signoff run signoff/strobe.toml`: the schematic column from the run of
+commit 16c161c, whose core still carried estimated wire loads, and the
+extracted column from the CI run of commit 531bb54, whose benches simulate
+the core as Magic extracts it from `layout/strobe_core.tcl` (capacitance
+only; the mux, bias cell and DAC stay schematics). The circuits and the
+layout have not changed since 531bb54. The corners are tt, ss_cold, ss_hot
+and ff_hot of `signoff/strobe.limits.toml`; rows with samples ran 30
+fixed-seed mismatch samples at tt. The range in brackets runs over the four
+corners and, where a bench has them, the settings or samples.
 
-| Row | Limit | Worst, schematic | Where | Status |
-|-----|-------|------------------|-------|--------|
-| delay | at most 8 ns | 4.52 ns | ss_hot, 50 mV | met (3.1 to 4.5 ns) |
-| hysteresis | 2 to 10 mV | 2.50 mV | ss_cold, 5 mV | met (up to 3.6 mV) |
-| hysteresis_mismatch | 2 to 10 mV | 2.51 mV | tt, 5 mV | met (2.51 to 2.70 mV) |
-| trim_error | at most 3 mV | 2.80 mV | tt, sample 13 | met |
-| noise | at most 250 uV | 202 uV | ss_hot | met |
-| wake | at most 1 us | 0.88 us | ss_hot | met |
-| power | at most 600 uW | 589 uW | tt | met |
-| sleep_current | at most 2 uA | 0.065 uA | ff_hot, 85 C | met |
-| function_mismatch | 0 false hits | 0 | tt, 30 samples | met |
-| release_trimmed (own) | at least 1 mV | 1.6 mV | tt, 30 samples | met |
-| trim_monotonic | step at least 0 | 1.12 mV | ff_hot | met |
-| trim_down, trim_up | at least 20 mV | 36.3 mV, 38.4 mV | ff_hot | met |
-| function | 0 errors | 0 | every corner | met |
-| startup | at most 1 us | 0.52 us | ss_hot | met |
-| gain_flatness (own) | at most 2 % | 4.5 % | ss_hot | missed, see signoff/pending |
+| Row | Limit | Schematic (16c161c) | Extracted (531bb54) | Where, extracted | Status |
+|-----|-------|---------------------|---------------------|------------------|--------|
+| delay | at most 8 ns | 4.52 ns (3.1 to 4.5) | 6.54 ns (4.31 to 6.54) | ss_hot, 50 mV | met, 18 % margin |
+| hysteresis | 2 to 10 mV | 2.50 mV (2.50 to 3.60) | 2.32 mV (2.32 to 3.32) | tt, 5 mV | met, 0.32 mV over the floor |
+| hysteresis_mismatch | 2 to 10 mV | 2.51 mV (2.51 to 2.70) | 2.16 mV (2.16 to 2.66) | tt, 5 mV | met |
+| trim_error | at most 3 mV | 2.80 mV | 2.60 mV (0.22 to 2.60) | tt, 30 samples | met |
+| noise | at most 250 uV | 202 uV | 205 uV (176 to 205) | ss_hot | met |
+| wake | at most 1 us | 0.88 us | 0.89 us (0.71 to 0.89) | ss_cold and ss_hot | met |
+| power | at most 600 uW | 589 uW | 589.2 uW | tt | met |
+| sleep_current | at most 2 uA | 0.065 uA | 0.083 uA (0.003 to 0.083) | ff_hot, 85 C | met |
+| function_mismatch | 0 false hits | 0 | 0 | tt, 30 samples | met |
+| release_trimmed (own) | at least 1 mV | 1.6 mV | 1.72 mV (1.72 to 3.38) | tt, 30 samples | met |
+| release_margin (own) | at least 1 mV | not in that run | 1.60 mV (1.60 to 2.29) | every corner, 5 mV | met |
+| trim_monotonic | step at least 0 | 1.12 mV | 0.91 mV (0.91 to 1.17) | ff_hot | met |
+| trim_down, trim_up | at least 20 mV | 36.3 mV, 38.4 mV | 35.3 mV, 36.6 mV | ff_hot | met |
+| function | 0 errors | 0 | 0 | every corner | met |
+| startup | at most 1 us | 0.52 us | 0.52 us (0.43 to 0.52) | ss_hot | met |
+| gain_flatness (own) | at most 2 % | 4.5 % | 4.68 % (4.16 to 4.68) | ss_hot | missed, see signoff/pending |
+| core_width | at most 60 um | not drawn | 56.49 um | layout | met |
 
-The remaining rows of the run (the long channel sequence, the bias loops,
-the mux and the split-supply rows) are printed by `make test`. The
-extracted delay of an earlier drawing is given in the Layout section. The
-model, counter and flow rows are not built yet.
+The extracted run's other rows: bias-loop overshoot 5.3 to 7.9 % and
+settling 0.42 to 0.52 us, mux glitch 0.17 to 0.70 mV, trim step flatness
+0.19 to 0.50 %, sleep current with the supplies at opposite ends 0.075 uA
+(VDDA low) and 0.083 uA (VDDD low), VDDD idle current at most 0.00016 uA,
+and core_area 12,046 um2. `signoff run signoff/strobe_core.toml` in the same
+CI run gave SIGNOFF PASS: no DRC error, an LVS match and the planted layout
+slip caught. Its core_delay at 20 mV, from a run of an earlier drawing of the
+same netlist, was 4.93 (tt), 5.60 (ss_cold), 6.03 (ss_hot) and 4.46 ns
+(ff_hot). The model, counter and flow rows are not built yet.
 
 Rows not yet met, and parts not yet built, are listed with their figures in
 `signoff/pending`, which CI prints. While any row stands there the verdict is
@@ -137,9 +149,9 @@ version.
 
 | Figure | Value |
 |--------|-------|
-| Width | 56.6 um |
-| Height | 213.2 um |
-| Area | 12,059 um2 |
+| Width | 56.49 um |
+| Height | 213.24 um |
+| Area | 12,046 um2 |
 
 Every channel bench simulates the core as Magic extracts it from this
 layout, with capacitance only, while the mux, the bias cell and the DAC stay
