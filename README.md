@@ -68,46 +68,57 @@ exists.
 
 ## Results
 
-The table below gives the worst figure of each row from two whole runs of
-`signoff run signoff/strobe.toml`: the schematic column from the run of
-commit 16c161c, whose core still carried estimated wire loads, and the
-extracted column from the CI run of commit 531bb54, whose benches simulate
-the core as Magic extracts it from `layout/strobe_core.tcl` (capacitance
-only; the mux, bias cell and DAC stay schematics). The circuits and the
-layout have not changed since 531bb54. The corners are tt, ss_cold, ss_hot
-and ff_hot of `signoff/strobe.limits.toml`; rows with samples ran 30
-fixed-seed mismatch samples at tt. The range in brackets runs over the four
-corners and, where a bench has them, the settings or samples.
+The table below gives the worst figure of each row, with the range over the
+four corners, settings or samples in brackets, from two runs of commit
+fd211b3. The extracted column comes from the whole `signoff run
+signoff/strobe.toml` of a CI run on a clean clone, whose benches simulate the
+core as Magic extracts it from `layout/strobe_core.tcl` (capacitance only,
+with the mux, bias cell and DAC as schematics); the CI run of 531bb54, with
+the same circuits and layout, gave the same figures. The schematic column
+comes from `signoff sim signoff/strobe.toml` of the same benches with
+`--schematic`, where the core is `spice/strobe_core.spice` without wire
+loads. The corners are tt, ss_cold, ss_hot and ff_hot of
+`signoff/strobe.limits.toml`, and rows with samples ran 30 fixed-seed
+mismatch samples at tt. Note that signoff's own tables call every figure of
+this configuration "on the schematic", because the configuration is of kind
+models, although its core is the extracted one.
 
-| Row | Limit | Schematic (16c161c) | Extracted (531bb54) | Where, extracted | Status |
-|-----|-------|---------------------|---------------------|------------------|--------|
-| delay | at most 8 ns | 4.52 ns (3.1 to 4.5) | 6.54 ns (4.31 to 6.54) | ss_hot, 50 mV | met, 18 % margin |
-| hysteresis | 2 to 10 mV | 2.50 mV (2.50 to 3.60) | 2.32 mV (2.32 to 3.32) | tt, 5 mV | met, 0.32 mV over the floor |
-| hysteresis_mismatch | 2 to 10 mV | 2.51 mV (2.51 to 2.70) | 2.16 mV (2.16 to 2.66) | tt, 5 mV | met |
-| trim_error | at most 3 mV | 2.80 mV | 2.60 mV (0.22 to 2.60) | tt, 30 samples | met |
-| noise | at most 250 uV | 202 uV | 205 uV (176 to 205) | ss_hot | met |
-| wake | at most 1 us | 0.88 us | 0.89 us (0.71 to 0.89) | ss_cold and ss_hot | met |
-| power | at most 600 uW | 589 uW | 589.2 uW | tt | met |
-| sleep_current | at most 2 uA | 0.065 uA | 0.083 uA (0.003 to 0.083) | ff_hot, 85 C | met |
-| function_mismatch | 0 false hits | 0 | 0 | tt, 30 samples | met |
-| release_trimmed (own) | at least 1 mV | 1.6 mV | 1.72 mV (1.72 to 3.38) | tt, 30 samples | met |
-| release_margin (own) | at least 1 mV | not in that run | 1.60 mV (1.60 to 2.29) | every corner, 5 mV | met |
-| trim_monotonic | step at least 0 | 1.12 mV | 0.91 mV (0.91 to 1.17) | ff_hot | met |
-| trim_down, trim_up | at least 20 mV | 36.3 mV, 38.4 mV | 35.3 mV, 36.6 mV | ff_hot | met |
+| Row | Limit | Schematic | Extracted | Where, extracted | Status, extracted |
+|-----|-------|-----------|-----------|------------------|-------------------|
+| delay | at most 8 ns | 3.59 ns (2.54 to 3.59) | 6.54 ns (4.31 to 6.54) | ss_hot, 50 mV | met, 18 % margin |
+| hysteresis | 2 to 10 mV | 2.47 mV (2.47 to 3.49) | 2.32 mV (2.32 to 3.32) | tt, 5 mV | met, 0.32 mV over the floor |
+| hysteresis_mismatch | 2 to 10 mV | 2.38 mV (2.38 to 2.74) | 2.16 mV (2.16 to 2.66) | tt, 5 mV, sample 18 | met |
+| trim_error | at most 3 mV | 3.11 mV (0.18 to 3.11), missed | 2.60 mV (0.22 to 2.60) | tt, sample 15 | met |
+| trim_inside | codes 1 to 62 | 23 to 41 | 24 to 44 | tt | met |
+| offset_sigma (stretch) | none | 5.76 mV | 6.41 mV | tt | printed |
+| noise | at most 250 uV | 202 uV (174 to 202) | 205 uV (176 to 205) | ss_hot | met |
+| wake | at most 1 us | 0.878 us (0.700 to 0.878) | 0.889 us (0.706 to 0.889) | ss_hot | met |
+| power | at most 600 uW | 589.2 uW | 589.2 uW | tt | met |
+| sleep_current | at most 2 uA | 0.065 uA (0.003 to 0.065) | 0.083 uA (0.003 to 0.083) | ff_hot, 85 C | met |
 | function | 0 errors | 0 | 0 | every corner | met |
-| startup | at most 1 us | 0.52 us | 0.52 us (0.43 to 0.52) | ss_hot | met |
-| gain_flatness (own) | at most 2 % | 4.5 % | 4.68 % (4.16 to 4.68) | ss_hot | missed, see signoff/pending |
+| function_full | 0 errors | 0 | 0 | tt | met |
+| function_mismatch | 0 false hits | 0 | 0 | tt, 30 samples | met |
+| release_margin (own) | at least 1 mV | 1.72 mV (1.72 to 2.56) | 1.60 mV (1.60 to 2.29) | ff_hot, 5 mV | met |
+| release_trimmed (own) | at least 1 mV | 1.81 mV (1.81 to 3.29) | 1.72 mV (1.72 to 3.38) | tt, sample 30 | met |
+| trim_monotonic | step at least 0 | 1.07 mV (1.07 to 1.17) | 0.91 mV (0.91 to 1.17) | ff_hot | met |
+| trim_down | at least 20 mV | 35.0 mV (35.0 to 38.5) | 35.3 mV (35.3 to 38.6) | ff_hot | met |
+| trim_up | at least 20 mV | 36.7 mV (36.7 to 45.0) | 36.6 mV (36.6 to 45.1) | ff_hot | met |
+| startup | at most 1 us | 0.52 us (0.43 to 0.52) | 0.52 us (0.43 to 0.52) | ss_hot | met |
+| gain_flatness (own) | at most 2 % | 4.80 % (4.23 to 4.80) | 4.68 % (4.16 to 4.68) | ss_hot | missed, see signoff/pending |
 | core_width | at most 60 um | not drawn | 56.49 um | layout | met |
 
-The extracted run's other rows: bias-loop overshoot 5.3 to 7.9 % and
-settling 0.42 to 0.52 us, mux glitch 0.17 to 0.70 mV, trim step flatness
-0.19 to 0.50 %, sleep current with the supplies at opposite ends 0.075 uA
-(VDDA low) and 0.083 uA (VDDD low), VDDD idle current at most 0.00016 uA,
-and core_area 12,046 um2. `signoff run signoff/strobe_core.toml` in the same
-CI run gave SIGNOFF PASS: no DRC error, an LVS match and the planted layout
-slip caught. Its core_delay at 20 mV, from a run of an earlier drawing of the
-same netlist, was 4.93 (tt), 5.60 (ss_cold), 6.03 (ss_hot) and 4.46 ns
-(ff_hot). The model, counter and flow rows are not built yet.
+The schematic's trim_error misses by 0.11 mV in one sample. The binding row
+is the extracted one, which is met. The rows that run on the bias cell, mux
+and DAC alone give the same figures in both columns: bias-loop overshoot 5.3
+to 7.9 % and settling 0.42 to 0.52 us, mux glitch 0.17 to 0.70 mV and trim
+step flatness 0.19 to 0.50 %. With the supplies at opposite ends at ff_hot
+and 85 C the sleep current is 0.075 uA (VDDA low) and 0.083 uA (VDDD low) on
+the extracted core, and the VDDD idle current is at most 0.00016 uA. The
+drawn core's area is 12,046 um2. `signoff run signoff/strobe_core.toml` in
+the same CI run gave SIGNOFF PASS, with no DRC error, an LVS match, the
+planted layout slip caught, and core_delay at 20 mV of 4.96 (tt), 5.62
+(ss_cold), 6.10 (ss_hot) and 4.48 ns (ff_hot). The model, counter and flow
+rows are not built yet.
 
 Rows not yet met, and parts not yet built, are listed with their figures in
 `signoff/pending`, which CI prints. While any row stands there the verdict is
