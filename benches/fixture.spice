@@ -41,8 +41,10 @@ RTEST  TESTS TEST  100
 REN    ENS   EN    100
 
 * -----------------------------------------------------------------------------
-* Channel and its load
+* Channel and its loads
 * -----------------------------------------------------------------------------
-XCH    IN TP TEST VBL VTHR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN HIT VDDA VDDD 0 strobe_channel
+XCH    IN TP TEST VBL VTHR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN HIT TESTD READYD VDDA VDDD 0 strobe_channel
 CHIT   HIT   0     20f
 XLOAD  HIT 0 0 VDDD VDDD HITB sky130_fd_sc_hd__inv_1
+XLOADT TESTD 0 0 VDDD VDDD TESTDB sky130_fd_sc_hd__inv_1
+XLOADR READYD 0 0 VDDD VDDD READYDB sky130_fd_sc_hd__inv_1

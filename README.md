@@ -40,6 +40,7 @@ level is `strobe_channel`. The blocks are listed in the table below.
 | `strobe_preamp` | nfet_01v8_lvt pair on res_high_po loads, shift resistors RS bypassed by CS, threshold transconductor GT, degenerated trim transconductor GD, lvt followers, the standing-current return and the steered hysteresis current |
 | `strobe_comparator` | nfet_01v8_lvt pair on cross-coupled pfet_01v8_lvt loads, with swing clamps biased from a replica |
 | `strobe_output` | nfet follower and its replica, a stage on the replica's supply, a contention-free restorer and READY gate on VDDA giving HA and HB, a level shifter to VDDD and the HIT driver |
+| `strobe_shift` | cross-coupled level shifters from VDDA to VDDD for TEST and READY, with VDDD drivers giving TESTD and READYD for the counter |
 | `strobe_counter` | not built yet: a 7-bit saturating hit counter on sky130_fd_sc_hd, cleared while TEST is low |
 
 ## Bias lines
