@@ -115,7 +115,6 @@ records:
 
 records-opcore: stimulus
 	$(call record,opcore,signoff/strobe.toml opcore --corner $(FOUR) --schematic -j 3)
-	$(call record,opcore_wide,signoff/strobe.toml opcore_wide --corner $(FOUR) --schematic -j 3)
 
 records-supplies: stimulus layout
 	$(call record,supplies_equal,signoff/strobe.toml channel power sleep --corner $(EXTREMES) -j 3)

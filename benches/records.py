@@ -504,7 +504,7 @@ def margin_tables(run, bench, where):
 
 
 def operating_section(runs, findings):
-    plain, wide = runs["opcore"], runs["opcore_wide"]
+    run = runs["opcore"]
     record = "Operating points"
     lines = title("2. Operating points", "=")
     lines += ["The core's devices are probed at the 50 mV setting with trim codes 0, 32",
@@ -513,36 +513,28 @@ def operating_section(runs, findings):
               "bold, is a device in triode. Each cell gives the smallest margin of a",
               "group and its device.", ""]
 
-    lines += title("2.1 Benches", "-")
-    lines += ["opcore.py runs the three codes in one deck, on a ramp that ends 60 mV",
-              "above the setting. opcore_wide.py uses the same probes on a ramp 100 mV",
-              "either side of the setting, runs each code on its own so that a code that",
-              "does not trip leaves the others measured, and reads its logs without",
-              "ngspice's notes, which arrive on stderr and can split a printed value.",
-              "The tables below come from opcore_wide.py. Both benches run with",
-              "``--schematic``, because their probes name the schematic's devices, so they",
-              "see the core without the capacitance of its layout.", ""]
-    if plain.failures or plain.notes or plain.status:
-        lines += [f"opcore.py gave no figures (exit status {plain.status}).", ""]
-        lines += failure_lines(plain, ("opcore",))
-        findings += [(record, where, "opcore.py gave no figures: " + relative(plain.failures.get(("opcore", where), "no failure printed")).split("; see ")[0])
-                     for where in plain.places("opcore")]
-    else:
-        lines += ["opcore.py gave figures at every corner.", ""]
+    lines += title("2.1 Bench", "-")
+    lines += ["opcore.py runs each code on its own ramp, 100 mV either side of the",
+              "setting, so that a code that does not trip leaves the others measured.",
+              "Every probed value is printed into a file of its own code, which holds",
+              "nothing else, because ngspice's notes arrive on stderr and can split a",
+              "value in a shared log. The bench runs with ``--schematic``, because its",
+              "probes name the schematic's devices, so it sees the core without the",
+              "capacitance of its layout.", ""]
 
     lines += title("2.2 Smallest analog margins", "-")
-    places = wide.places("opcore_wide")
+    places = run.places("opcore")
     rows = []
     for where in places:
-        if ("opcore_wide", where) not in wide.figures:
+        if ("opcore", where) not in run.figures:
             rows.append([where, *["**failed**"] * len(CODES)])
-            findings.append((record, where, "opcore_wide.py gave no figures"))
+            findings.append((record, where, "opcore.py gave no figures"))
             continue
         cells = []
-        for code, found in code_margins(wide, "opcore_wide", where).items():
+        for code, found in code_margins(run, "opcore", where).items():
             if found is None:
-                cells.append(no_trip(wide, "opcore_wide", where, code))
-                findings.append((record, f"{where}, code {code}", no_trip(wide, "opcore_wide", where, code).strip("*")))
+                cells.append(no_trip(run, "opcore", where, code))
+                findings.append((record, f"{where}, code {code}", no_trip(run, "opcore", where, code).strip("*")))
                 continue
             analog = {device: value for device, value in found.items() if classify(device) in dict(ANALOG)}
             cells.append(margin_cell(smallest(analog)))
@@ -552,12 +544,12 @@ def operating_section(runs, findings):
         rows.append([where, *cells])
     lines += ["The smallest analog margin of each corner and code is given in the table below.", ""]
     lines += table(["Corner", *[f"Code {code}" for code in CODES]], rows)
-    lines += failure_lines(wide, ("opcore_wide",))
+    lines += failure_lines(run, ("opcore",))
 
     for index, where in enumerate(places, start=3):
-        if ("opcore_wide", where) in wide.figures:
+        if ("opcore", where) in run.figures:
             lines += title(f"2.{index} {where}", "-")
-            lines += margin_tables(wide, "opcore_wide", where)
+            lines += margin_tables(run, "opcore", where)
     return lines
 
 
@@ -895,7 +887,7 @@ def findings_section(findings):
 # Document
 # -----------------------------------------------------------------------------
 
-RUNS = ("opcore", "opcore_wide",
+RUNS = ("opcore",
         "supplies_equal", "supplies_vdda_low", "supplies_vdda_high",
         "tempcheck", "trimtemp", "channel_2p8", "pulses_2p8", "hysteresis_2p8",
         "crossing_blocks", "crossing_delay", "crossing_wake")
