@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# =============================================================================
+# flow.sh    stock OpenROAD flow on the hit counter
+# =============================================================================
+# Usage: logic/flow.sh [WORK_FOLDER]   (default build/flow)
+set -euo pipefail
+
+root="$(cd "$(dirname "$0")/.." && pwd)"
+work="$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)"
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}"
+: "${PDK_ROOT:?PDK_ROOT must name the kit}"
+for tool in make yosys openroad; do
+  command -v "$tool" >/dev/null 2>&1 || { echo "flow: $tool is not installed" >&2; exit 1; }
+done
+
+# Yosys writes scratch files under TMPDIR, and the flow writes only under WORK_HOME.
+mkdir -p "$work/tmp"
+export TMPDIR="$work/tmp"
+export WORK_HOME="$work"
+export NUM_CORES="${NUM_CORES:-2}"
+
+cd "$work"
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/logic/flow/config.mk" finish
