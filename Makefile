@@ -11,7 +11,7 @@ PDK_ROOT   ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel stimulus stimulus-check layout plot setup test pytest signoff pending clean
+.PHONY: all channel stimulus stimulus-check layout plot netlist flow setup test pytest signoff pending clean
 .PHONY: records records-opcore records-supplies records-trim records-pulses records-crossings records-doc
 
 all: channel
@@ -38,6 +38,17 @@ doc/strobe_core_layout.png: build/gds/strobe_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 400
 
 # -----------------------------------------------------------------------------
+# Hit counter, synthesised for ngspice and run through the OpenROAD flow
+# -----------------------------------------------------------------------------
+netlist: build/logic/strobe_counter.spice
+
+build/logic/strobe_counter.spice: logic/strobe_counter.sv logic/netlist.py
+	$(PYTHON) logic/netlist.py build/logic
+
+flow:
+	logic/flow.sh build/flow
+
+# -----------------------------------------------------------------------------
 # Generated bench inputs
 # -----------------------------------------------------------------------------
 stimulus:
@@ -50,7 +61,7 @@ stimulus-check: stimulus
 # -----------------------------------------------------------------------------
 # Test run: build, own tests, then every sign-off configuration
 # -----------------------------------------------------------------------------
-test: setup stimulus-check layout pytest signoff pending
+test: setup stimulus-check layout netlist pytest signoff pending
 
 # pytest is the one package the tests need beyond the machine's tools.
 setup:
