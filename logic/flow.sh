@@ -9,7 +9,7 @@ root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)"
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}"
 : "${PDK_ROOT:?PDK_ROOT must name the kit}"
-for tool in make yosys openroad; do
+for tool in make yosys openroad klayout; do
   command -v "$tool" >/dev/null 2>&1 || { echo "flow: $tool is not installed" >&2; exit 1; }
 done
 

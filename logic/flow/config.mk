@@ -15,12 +15,16 @@ export VERILOG_FILES      = $(LOGIC_DIR)/strobe_counter.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(LOGIC_DIR)/flow/strobe_counter.sdc
 
-# The hooks after the tree re-read the SDC, which the flow no longer names.
+# The flow unsets SDC_FILE before the tree is built, so the hook finds the SDC
+# under this name.
 export STROBE_SDC         = $(SDC_FILE)
 
 # -----------------------------------------------------------------------------
 # Corners
 # -----------------------------------------------------------------------------
+# The slow library (1.60 V, 100 C) lies outside the specification's range. The
+# kit has no fast library above 1.95 V, so the fast corner stops 30 mV short
+# of the 1.98 V supply and the early derate has to cover that.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -35,8 +39,8 @@ export PLACE_DENSITY = 0.35
 # -----------------------------------------------------------------------------
 # Timing repair
 # -----------------------------------------------------------------------------
-# The stock repair after the tree sees one corner, so it is skipped and the
-# hook repairs with both corners loaded and the clock propagated.
+# The hook after the tree reads the SDC again with the clock propagated and
+# repairs timing there, in place of the stock repair.
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
