@@ -210,6 +210,7 @@ temperature and corner crossings) run one after another and are written into
 |--------|---------|
 | `spice/` | one block a file |
 | `benches/` | ngspice decks, command benches and their measurement code |
+| `logic/` | the hit counter in SystemVerilog, its Icarus benches, its OpenROAD flow and the generator of its SPICE netlist |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `records/` | the records' configuration, with its extra corners and trim rows over temperature |
 | `tests/` | tests of the measurement code, own cases and planted faults |
