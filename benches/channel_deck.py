@@ -141,12 +141,18 @@ def code_trips(values, codes):
 SAVE = "save v(in) v(hit) v(halfd) v(halfa) v(sin) v(stp) v(vthrs) v(vbls) v(tests) v(xch.ready) v(xch.xcore.cp) v(xch.xcore.cn) v(xch.xcore.op) v(xch.xcore.on)"
 
 
-def sources(setting, code, span):
+def sources(setting, code, span, drive=None):
     """Fixture sources: a ramp of 20 mV/us from span below the setting (moved
     by shift_mv) to span above it and back; an .op
     sees IN at the baseline. With mode set to 1 by alterparam they give instead
     a wake at 0.5 us with IN at the baseline and two pulses of twice the
-    setting at 2.5 and 3.5 us."""
+    setting at 2.5 and 3.5 us. With drive, a node name, the ramp is left out
+    and V(drive) is added to the baseline, for a bench that shapes its own
+    stimulus."""
+    ramp = "dc 1.0" if drive else f"""dc 1.0 PWL(0 {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}} {RAMP_START_US:g}u {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}}
++                 {{{RAMP_START_US:g}u + span_mv/10*1u}} {{1.0 + (1-mode)*(threshold_mv+shift_mv+span_mv)*1m}}
++                 {{{RAMP_START_US:g}u + span_mv/5*1u}} {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}})"""
+    added = f" + V({drive})" if drive else ""
     return f""".param threshold_mv={setting:g}
 .param code={code}
 .param span_mv={span:g}
@@ -156,11 +162,9 @@ VTHRS  VTHRS 0 {{1.0 + threshold_mv*1m}}
 VEN    ENS   0 PWL(0 {{vdd*(1-mode)}} 0.5u {{vdd*(1-mode)}} 0.501u {{vdd}})
 VTEST  TESTS 0 0
 VTP    STP   0 1.0
-VIN    SRAMP 0 dc 1.0 PWL(0 {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}} {RAMP_START_US:g}u {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}}
-+                 {{{RAMP_START_US:g}u + span_mv/10*1u}} {{1.0 + (1-mode)*(threshold_mv+shift_mv+span_mv)*1m}}
-+                 {{{RAMP_START_US:g}u + span_mv/5*1u}} {{1.0 + (1-mode)*(threshold_mv+shift_mv-span_mv)*1m}})
+VIN    SRAMP 0 {ramp}
 .func crrc(t) {{t > 0 ? (t/3e-08)*exp(1 - t/3e-08) : 0}}
-BPUL   SIN   0 V = V(SRAMP) + {{mode}}*(2*threshold_mv*1m*crrc(time-2.5u) + 2*threshold_mv*1m*crrc(time-3.5u))
+BPUL   SIN   0 V = V(SRAMP) + {{mode}}*(2*threshold_mv*1m*crrc(time-2.5u) + 2*threshold_mv*1m*crrc(time-3.5u)){added}
 """
 
 
