@@ -87,6 +87,9 @@ def model_deck(trip_mv, channel):
     delay steps and, with channel, the CR-RC pulses of the transistor walk."""
     trip = 1.0 + trip_mv * 1e-3
     zero = tuple((moment, 0.0) for moment in (0, 1, 2, 3, 4))
+    # The spectrum is the preamp's, at OP-ON referred to IN. The latch's own
+    # noise is left out, because ngspice can't give the noise of a latch
+    # sitting in one state; the noise bench adds an estimate of it instead.
     low, high = NOISE_BAND_HZ
     control = [".control", PRECHECK,
                f"noise v(xch.xcore.op, xch.xcore.on) vdrive dec 20 {low:g} {high:g}",
@@ -194,13 +197,13 @@ def figures(trip_mv, values, spectrum, channel):
 
     # Noise, jitter and S-curve
     found["noise_uv"] = check_noise(spectrum, total_uv)
-    jitter_ps, jitter_top, jitter_noise = strobe_model.jitter(law, late, trip_mv, spectrum, NOISE_BAND_HZ[0])
+    jitter_ps, jitter_top, jitter_noise, bandwidth = strobe_model.jitter(law, late, trip_mv, spectrum, NOISE_BAND_HZ[0])
     midpoint, window = strobe_model.firing_threshold(law, SETTING_MV)
     scurve_top = min(strobe_model.decision_bandwidth(law, window), NOISE_BAND_HZ[1])
     sigma_mv = strobe_model.band_noise(spectrum, NOISE_BAND_HZ[0], scurve_top) * 1e3
     scan = strobe_model.scan(midpoint, sigma_mv)
     found |= {"jitter_ps": jitter_ps, "jitter_band_low_hz": NOISE_BAND_HZ[0], "jitter_band_high_hz": jitter_top,
-              "jitter_noise_uv": jitter_noise * 1e6,
+              "jitter_noise_uv": jitter_noise * 1e6, "decision_bandwidth_hz": bandwidth,
               "scurve_width_mv": strobe_model.scurve_width(scan, strobe_model.scurve(scan, midpoint, sigma_mv)),
               "scurve_shortfall_mv": SETTING_MV - midpoint, "scurve_band_high_hz": scurve_top}
 

@@ -348,16 +348,18 @@ def relative_error_pct(model, measured):
 def jitter(law, late_mv, trip_mv, spectrum, band_low_hz):
     """Jitter estimate in ps at JITTER_MULTIPLE times the setting: the input
     noise over the band of the pulse's decision, over the pulse's slope at the
-    trip. Returns the jitter, the band's top in Hz and the rms noise in V."""
+    trip. Returns the jitter, the band's top in Hz, the rms noise in V and the
+    decision's own noise bandwidth in Hz, which the spectrum's end may cut."""
     amplitude = JITTER_MULTIPLE * SETTING_MV
     static = trip_mv - late_mv
     window = pulse_decision(law, amplitude, static)
     if window is None:
         raise ValueError(f"a {amplitude:g} mV pulse does not fire")
-    top = min(decision_bandwidth(law, window), spectrum[-1][0])
+    bandwidth = decision_bandwidth(law, window)
+    top = min(bandwidth, spectrum[-1][0])
     noise = band_noise(spectrum, band_low_hz, top)
     slope = crrc_slope(crossing_time(amplitude, trip_mv), amplitude)
-    return noise * 1e3 / slope * 1e3, top, noise
+    return noise * 1e3 / slope * 1e3, top, noise, bandwidth
 
 
 def firing_threshold(law, amplitude_mv):

@@ -215,8 +215,8 @@ def test_jitter_is_noise_over_slope():
     # 100 uV over the whole band and a slope of 2.20738 mV/ns at the crossing
     density = 100e-6 / math.sqrt(1e8 - 1e3)
     spectrum = [(1e3, density), (1e8, density)]
-    jitter_ps, top, noise = sm.jitter(Law(1.0, 0.1, 1.0), 0.0, 20.0, spectrum, 1e3)
-    assert top == 1e8
+    jitter_ps, top, noise, bandwidth = sm.jitter(Law(1.0, 0.1, 1.0), 0.0, 20.0, spectrum, 1e3)
+    assert top == 1e8 < bandwidth
     assert noise == pytest.approx(100e-6)
     assert jitter_ps == pytest.approx(100e-3 / 2.20738 * 1e3, rel=1e-4)
 
@@ -225,9 +225,9 @@ def test_jitter_band_narrows_with_a_slow_decision():
     density = 100e-6 / math.sqrt(1e8 - 1e3)
     spectrum = [(1e3, density), (1e8, density)]
     slow = Law(1.0, 1e6, 200.0)
-    jitter_ps, top, noise = sm.jitter(slow, 0.0, 20.0, spectrum, 1e3)
+    jitter_ps, top, noise, bandwidth = sm.jitter(slow, 0.0, 20.0, spectrum, 1e3)
     window = sm.pulse_decision(slow, 40.0, 20.0)
-    assert top == pytest.approx(1e9 / (2 * window), rel=1e-3)
+    assert top == bandwidth == pytest.approx(1e9 / (2 * window), rel=1e-3)
     assert noise == pytest.approx(density * math.sqrt(top - 1e3))
 
 

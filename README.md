@@ -117,8 +117,9 @@ the extracted core, and the VDDD idle current is at most 0.00016 uA. The
 drawn core's area is 12,046 um2. `signoff run signoff/strobe_core.toml` in
 the same CI run gave SIGNOFF PASS, with no DRC error, an LVS match, the
 planted layout slip caught, and core_delay at 20 mV of 4.96 (tt), 5.62
-(ss_cold), 6.10 (ss_hot) and 4.48 ns (ff_hot). The model, counter and flow
-rows are not built yet.
+(ss_cold), 6.10 (ss_hot) and 4.48 ns (ff_hot). The model's rows come from
+`benches/model.py` and are not in this table. The counter and flow rows are
+not built yet.
 
 Rows not yet met, and parts not yet built, are listed with their figures in
 `signoff/pending`, which CI prints. While any row stands there the verdict is
@@ -210,6 +211,7 @@ temperature and corner crossings) run one after another and are written into
 |--------|---------|
 | `spice/` | one block a file |
 | `benches/` | ngspice decks, command benches and their measurement code |
+| `model/` | the error model of walk, jitter and S-curve, fitted to the model bench's runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `records/` | the records' configuration, with its extra corners and trim rows over temperature |
 | `tests/` | tests of the measurement code, own cases and planted faults |
