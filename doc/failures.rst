@@ -499,3 +499,51 @@ bias cell's PB diode is one finger of 4 um. The narrow fingers fall into
 another of the kit's model bins and passed about 20 % more than a unit, which
 the tail's six copies multiplied into 12 uA. Both are now drawn as single
 fingers of 4 um like the unit, and the extracted channel draws 589 uW at tt.
+
+34. A return from under the baseline fired HIT with no crossing
+===============================================================
+With IN held 150 mV under the baseline or at 0 V for 1 us and then returned
+to the baseline with no pulse, HIT rose 5 to 8 ns after the return and stayed
+high for about 110 ns, at the 5 mV setting at tt, ss_cold and ff_hot. While
+INP is far low the input side of the pair carries no current and DN rises to
+within 20 mV of VDDA. The return pfets on GN then lose their headroom, RS
+carries GD's standing current and CS charges to about 60 mV instead of 8 mV.
+On the return GN stays about 50 mV low, so ON drops and OP-ON rises by up to
+46 mV, which decays through RS and CS in about 50 ns. The drift is present
+from about 25 mV of undershoot on, and a DC sweep of IN at tt gave 6 mV at
+OP-ON for 25 mV under the baseline and 21 mV for 50 mV.
+
+Three repairs were tried on the schematic at tt before the one that was
+kept (undershoot bench, 5 mV setting, runs of the undershoot deck with
+--schematic):
+
+==========================================  ============================================
+Repair                                      Result
+==========================================  ============================================
+Equal 30 uA sinks switched onto DN and DP   DN held, but DP falls 0.38 V and GT's and the
+by a detector 27 mV under VBL               GP return's output conductance move GP by
+                                            14.5 mV, a threshold 5.6 mV low
+Switch of about RL/4 between DN and DP,     Threshold within 0.3 mV after every return,
+detector 27 mV under VBL                    but the delay at 5 mV was 25.9 ns, because
+                                            the step of the delay measurement starts
+                                            45 mV under VBL and the closed switch
+                                            divides the gain until it opens
+The same switch with a 0.3 us wait before   The delay measurement starts from an
+it closes                                   operating point 45 mV under VBL, so the
+                                            switch is closed at once (10.5 ns)
+==========================================  ============================================
+
+The kept repair uses two catches. A detector whose mirror of 1 to 6 puts
+its trip n Vt ln 6 under VBL (about 50 to 75 mV over temperature) closes
+the switch between DN and DP only for a deep undershoot, below the delay
+measurement's start. A second detector, with a mirror of 1 to 2, puts equal
+10 uA sinks on DN and DP from about 25 mV under VBL. The sinks are a common
+mode, so they leave the gain alone and can stay on through the delay step,
+and they hold DN low enough for the shallow range. Both are held off until
+READY. On the schematic at all four corners the threshold after -50 mV is
+2.2 mV low and back within 1 mV in 55 to 75 ns, and after -150 mV and 0 V
+it is within 0.8 mV, with no false hit and every pulse detected. The catch
+adds 2.4 uA, so analog power at tt went from 589.2 to 593.2 uW. The mirror
+case, IN held at VDDA, is not caught: GP's return loses its headroom in the
+same way, and the threshold is raised by 8 to 12 mV for 100 to 160 ns after
+the return (printed by the undershoot bench as overload_recovery).
