@@ -37,11 +37,11 @@ level is `strobe_channel`. The blocks are listed in the table below.
 | `strobe_mux` | two transmission gates, IN or TP to INP under TEST, with slow make-before-break select lines |
 | `strobe_bias` | constant-gm core with start-up and power-down, a temperature-flat reference for the trim string (PR), RC-filtered NB, PB and PR lines, and the wake timer that raises READY |
 | `strobe_dac` | 64 res_high_po segments centred on VBL, a binary tap tree, equal RC filters on VDAC and VMID |
-| `strobe_preamp` | nfet_01v8_lvt pair on res_high_po loads, shift resistors RS bypassed by CS, threshold transconductor GT, degenerated trim transconductor GD, lvt followers, the standing-current return and the steered hysteresis current |
+| `strobe_preamp` | nfet_01v8_lvt pair on res_high_po loads, shift resistors RS bypassed by CS, threshold transconductor GT, degenerated trim transconductor GD, lvt followers, the standing-current return, the steered hysteresis current and the undershoot catch |
 | `strobe_comparator` | nfet_01v8_lvt pair on cross-coupled pfet_01v8_lvt loads, with swing clamps biased from a replica |
 | `strobe_output` | nfet follower and its replica, a stage on the replica's supply, a contention-free restorer and READY gate on VDDA giving HA and HB, a level shifter to VDDD and the HIT driver |
 | `strobe_shift` | cross-coupled level shifters from VDDA to VDDD for TEST and READY, with VDDD drivers giving TESTD and READYD for the counter |
-| `strobe_counter` | not built yet: a 7-bit saturating hit counter on sky130_fd_sc_hd, cleared while TEST is low |
+| `strobe_counter` | a 7-bit saturating hit counter in SystemVerilog (`logic/`), counting in Gray code while TESTD and READYD are high and cleared while TESTD is low, synthesised onto sky130_fd_sc_hd |
 
 ## Bias lines
 
@@ -57,15 +57,33 @@ copy of a unit.
 
 ## Test mode
 
-With TEST high the mux takes the tester pin TP, and the counter (not built
-yet) will count HIT pulses once READY is high. A tester finds a channel's trim
-code at the 20 mV setting by scanning from code 63 downward and stopping at
-the first code whose count reaches half the pulses sent. An upward scan is not
-safe: at low codes the release point can fall under the baseline, HIT then
-stays high after the first pulse, and the count reads low, which looks like a
-threshold above the pulses. The channel benches will drive the synthesised
-counter netlist from the transistor-level HIT, TEST and READY once the counter
-exists.
+With TEST high the mux takes the tester pin TP, and the counter counts HIT
+pulses once READY is high. TEST and READY reach the counter on VDDD through
+`strobe_shift`. A tester finds a channel's trim code at the 20 mV setting by
+scanning from code 63 downward and stopping at the first code whose count
+reaches half the pulses sent. An upward scan is not safe: at low codes the
+release point can fall under the baseline, HIT then stays high after the
+first pulse, and the count reads low, which looks like a threshold above the
+pulses.
+
+## Undershoot catch
+
+With IN held far under the baseline the input side of the preamplifier's
+pair carries no current, DN rises towards VDDA and the pfets that return the
+standing shift currents at GN lose their headroom. CS then charges to a wrong
+shift, and the threshold stays low for about 50 ns after the return, which
+fired HIT with no crossing (`doc/failures.rst`, entry 34). Two detectors on
+INP and VBL guard against it. From about 25 mV under VBL equal 10 uA sinks
+pull DN and DP down together, and from 50 to 75 mV under VBL (n Vt ln 6) a
+switch of about RL/4 joins DN and DP. The sinks are a common mode and leave
+the gain alone. The switch divides the gain while it is closed, so its trip
+lies below the start of the delay measurement's step (45 mV under VBL at the
+5 mV setting). Both are held off until READY and draw 2.4 uA between them.
+The `undershoot` bench holds IN 50 mV and 150 mV under the baseline and at
+0 V, then at VDDA, for 1 us each, sends a pulse of twice the setting 20 ns
+and 1 us after each return, and prints the time the threshold takes to come
+back within 1 mV. IN held at VDDA is not caught, and it leaves the threshold
+raised by about 10 mV for 100 to 160 ns.
 
 ## Results
 
@@ -185,6 +203,9 @@ too where a model bin could part a ratio (`doc/failures.rst`, entries 31 and
 | ngspice 45 | every bench |
 | SKY130 kit under `$PDK_ROOT` | device models and the standard cell that loads HIT |
 | Magic 8.3 | draws the core from `layout/strobe_core.tcl` |
+| Icarus Verilog 13 | the counter's benches and reset test |
+| Yosys with read_slang | synthesis of the counter, for ngspice and for the flow |
+| OpenROAD and its flow under `$FLOW_HOME`, KLayout | the counter's place and route at the slow and fast corners |
 | Python 3 with pytest | command benches, measurement code and its tests |
 | GNU make | the two commands below |
 
