@@ -22,6 +22,7 @@ set dnwmargin 1.7     ;# device ring to deep n-well edge
 
 array set model {
     n   sky130_fd_pr__nfet_01v8
+    ns  sky130_fd_pr__nfet_01v8
     nl  sky130_fd_pr__nfet_01v8_lvt
     nlw sky130_fd_pr__nfet_01v8_lvt
     p   sky130_fd_pr__pfet_01v8
@@ -31,13 +32,14 @@ array set model {
 # The two sides of each differential node take the two ends of a channel
 # half, and their straps keep apart, because coupling between them counts
 # twice against the signal. The inputs keep to the channel's edges and the
-# hysteresis controls to its middle, because 0.75 fF from HB to INP kicked
-# the input 1.6 mV at every hit.
+# hysteresis controls and undershoot switch gates to its middle, because
+# 0.75 fF from HB to INP kicked the input 1.6 mV at every hit.
 set first {GP DP OP CP INP VBL}
-set last  {CN ON DN GN HA HB}
+set last  {CN ON DN GN UK VK HA HB}
 
-# Nets with a strap column of their own
-array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 47.65 VR 39.95}
+# Nets with a strap column of their own. READY climbs to the undershoot
+# catch at the right edge, clear of the comparator's CP and CN tracks.
+array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 47.65 VR 39.95 READY 55.35}
 
 # The straps of these nets keep the columns on either side free. HA and HB
 # climb from the output stage all the way up to the hysteresis switches,
@@ -135,7 +137,9 @@ proc place {name device x y args} {
 # an even finger count the source stripes lie inside, so a fast node is
 # listed as the source, which halves its diffusion. Repeated sink units on a
 # fast node are drawn as the fingers of one device for the same reason.
-# Neighbours with the same well and body share their guard ring sides; nlw
+# Type ns draws a series stack of nfet_01v8 units as the fingers of one
+# device, wired at its two end stripes only, so its inner nodes take no
+# tracks. Neighbours with the same well and body share their guard ring sides; nlw
 # devices sit in one deep n-well, each in its own p-well.
 proc row {gates table {x ""}} {
     global model left width dnwmargin dummies
@@ -217,7 +221,12 @@ proc row {gates table {x ""}} {
         set sign [expr {$up ? 1 : -1}]
         set y0 [expr {$oy - $sign * ($t - 0.13) / 2}]
         for {set k 0} {$k <= $nf} {incr k} {
-            pin [expr {$k % 2 ? $s : $d}] [expr {$ox + ($k - $nf / 2.0) * $dx}] $y0 $sd
+            set net [expr {$k % 2 ? $s : $d}]
+            if {$type eq "ns"} {
+                if {$k > 0 && $k < $nf} continue
+                set net [expr {$k ? $s : $d}]
+            }
+            pin $net [expr {$ox + ($k - $nf / 2.0) * $dx}] $y0 $sd
         }
         set gy [expr {$y0 + $sign * ($w / 2.0 + $t - 0.165)}]
         set span [expr {($nf - 1) / 2.0 * $dx + 0.1}]
@@ -441,6 +450,9 @@ row up {
     XHI4   n    2     1     1   HS3   NB     VSS   VSS
 }
 
+# The undershoot switch and its sinks follow the array, beside the straps of
+# DN and DP. XUSW is one finger of 8 um, because narrower fingers fall in
+# another model bin, and it sets this row's height.
 row up {
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
     XMIN1  nl   4     0.5   4   TAIL  INP    DN    VSS
@@ -450,6 +462,28 @@ row up {
     XMRF2  nl   4     0.5   4   TAIL  VBL    DP    VSS
     XMIN2  nl   4     0.5   4   TAIL  INP    DN    VSS
     dummy  nl   4     0.5   4   VSS   VSS    VSS   VSS
+    XVSN   pl   1     0.35  1   VCN   VK     DN    VDDA
+    XUSW   pl   8     0.35  1   DN    UK     DP    VDDA
+    XVSP   pl   1     0.35  1   DP    VK     VCP   VDDA
+    XVCN   n    2     1     2   VSS   NB     VCN   VSS
+    XVCP   n    2     1     2   VSS   NB     VCP   VSS
+}
+
+# Undershoot catch: sense pairs, tails and mirrors. UK and VK meet the
+# switch gates in the channel below.
+row up {
+    XVPA   p    1     1     1   VA    VA     VDDA  VDDA
+    XVPK   p    1     1     2   VDDA  VA     VK    VDDA
+    XVPR   p    0.42  0.25  1   VK    READY  VDDA  VDDA
+    XUPR   p    0.42  0.25  1   UK    READY  VDDA  VDDA
+    XUPK   p    1     1     6   VDDA  UA     UK    VDDA
+    XUPA   p    1     1     1   UA    UA     VDDA  VDDA
+    XVT    ns   2     1     4   VSS   NB     VT    VSS
+    XVDI   nl   4     1     1   VA    INP    VT    VSS
+    XVDR   nl   4     1     1   VK    VBL    VT    VSS
+    XUDR   nl   4     1     1   UK    VBL    UT    VSS
+    XUDI   nl   4     1     1   UA    INP    UT    VSS
+    XUT    ns   2     1     4   UT    NB     VSS   VSS
 }
 
 # Standing current return: its diode, its NB unit and two W=16 copies a
