@@ -148,21 +148,27 @@ hysteresis switches and the inverter that makes HA share a row with the input
 side's drains, and HB climbs to them on a strap whose neighbouring columns
 are kept free. Every res_high_po segment of the preamplifier is the RL unit,
 and XCSP and XCSN lie over their own side's RL and RS, with the bottom plate
-on DP and DN.
+on DP and DN. The undershoot switch XUSW and the sinks XVSN and XVSP follow
+the array's upper row, beside the straps of DN and DP, and the sense pairs,
+tails and mirrors of the undershoot catch take a row of their own above it.
+READY climbs to that row on a strap at the right edge, clear of the
+comparator's CP and CN tracks.
 
 A fast node takes the inner stripes of a multi-finger device, and repeated
-sink units on a fast node are drawn as the fingers of one device. The
-comparator and the output stage are tables of one line a device, so a device
-is added or resized by editing its row.
+sink units on a fast node are drawn as the fingers of one device. The tail
+stacks of the undershoot catch are drawn as the fingers of one device each,
+wired at their end stripes only, so that their inner nodes take no tracks.
+The comparator and the output stage are tables of one line a device, so a
+device is added or resized by editing its row.
 
 The size of the drawn core is given below, from `make layout` of this
 version.
 
 | Figure | Value |
 |--------|-------|
-| Width | 56.49 um |
-| Height | 213.24 um |
-| Area | 12,046 um2 |
+| Width | 56.55 um |
+| Height | 233.75 um |
+| Area | 13,219 um2 |
 
 Every channel bench simulates the core as Magic extracts it from this
 layout, with capacitance only, while the mux, the bias cell and the DAC stay
