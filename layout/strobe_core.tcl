@@ -139,8 +139,8 @@ proc place {name device x y args} {
 # fast node are drawn as the fingers of one device for the same reason.
 # Type ns draws a series stack of nfet_01v8 units as the fingers of one
 # device, wired at its two end stripes only, so its inner nodes take no
-# tracks. Neighbours with the same well and body share their guard ring sides; nlw
-# devices sit in one deep n-well, each in its own p-well.
+# tracks. Neighbours with the same well and body share their guard ring
+# sides; nlw devices sit in one deep n-well, each in its own p-well.
 proc row {gates table {x ""}} {
     global model left width dnwmargin dummies
     if {$x eq ""} {set x $left}
