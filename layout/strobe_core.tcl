@@ -472,8 +472,8 @@ row up {
 # Undershoot catch: sense pairs, tails and mirrors. UK and VK meet the
 # switch gates in the channel below.
 row up {
-    XUPA   p    1     1     1   UA    UA     VDDA  VDDA
-    XUPK   p    1     1     6   VDDA  UA     UK    VDDA
+    XUPA   p    0.5   0.5   1   UA    UA     VDDA  VDDA
+    XUPK   p    0.5   0.5   6   VDDA  UA     UK    VDDA
     XUPR   p    0.42  0.25  1   UK    READY  VDDA  VDDA
     XUT    ns   2     1     4   VSS   NB     UT    VSS
     XUDI   nl   4     1     1   UA    INP    UT    VSS
@@ -482,8 +482,8 @@ row up {
     XVDI   nl   4     1     1   VT    INP    VA    VSS
     XVT    ns   2     1     4   VT    NB     VSS   VSS
     XVPR   p    0.42  0.25  1   VK    READY  VDDA  VDDA
-    XVPK   p    1     1     2   VDDA  VA     VK    VDDA
-    XVPA   p    1     1     1   VA    VA     VDDA  VDDA
+    XVPK   p    0.5   0.5   2   VDDA  VA     VK    VDDA
+    XVPA   p    0.5   0.5   1   VA    VA     VDDA  VDDA
 }
 
 # Standing current return: its diode, its NB unit and two W=16 copies a

@@ -178,7 +178,7 @@ XHSD   VDDA HB   HS   VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=
 * starts 45 mV under VBL at the 5 mV setting.
 XUDI   UA   INP  UT   VSS  sky130_fd_pr__nfet_01v8_lvt W=4    L=1    ad=1.16 as=1.16 pd=8.58  ps=8.58   $ equal pair, 4 um2 a side; with the mirror the trip's sigma is near 4 mV
 XUDR   UK   VBL  UT   VSS  sky130_fd_pr__nfet_01v8_lvt W=4    L=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XUPA   UA   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58   $ mirror of 1 to 6 sets the offset
+XUPA   UA   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58   $ mirror of 1 to 6 sets the offset; small gates, so it lets go of UK within a few ns
 XUPK1  UK   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58  $ six copies, so UK rises at six times the input side
 XUPK2  UK   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
 XUPK3  UK   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
@@ -190,7 +190,7 @@ XUT1   UT   NB   UT1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=
 XUT2   UT1  NB   UT2  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XUT3   UT2  NB   UT3  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XUT4   UT3  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
-XUSW   DN   USG  DP   VDDA sky130_fd_pr__pfet_01v8_lvt W=8    L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ near RL/4 closed, so DN stays within 15 mV of idle
+XUSW   DN   UK   DP   VDDA sky130_fd_pr__pfet_01v8_lvt W=8    L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ near RL/4 closed, so DN stays within 15 mV of idle
 
 * A shallow undershoot is met by equal sinks on DN and DP, turned on once INP
 * is n Vt ln 2 (20 to 35 mV) under VBL. Being a common mode they leave the gain
@@ -205,25 +205,12 @@ XVT1   VT   NB   VT1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=
 XVT2   VT1  NB   VT2  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XVT3   VT2  NB   VT3  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XVT4   VT3  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
-XVSN   VCN  VSG  DN   VDDA sky130_fd_pr__pfet_01v8_lvt W=1    L=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ lvt: on with DP 0.3 V down at ss_cold
-XVSP   VCP  VSG  DP   VDDA sky130_fd_pr__pfet_01v8_lvt W=1    L=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XVSN   VCN  VK   DN   VDDA sky130_fd_pr__pfet_01v8_lvt W=1    L=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ lvt: on with DP 0.3 V down at ss_cold
+XVSP   VCP  VK   DP   VDDA sky130_fd_pr__pfet_01v8_lvt W=1    L=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XVCN1  VCN  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 2 NB units a side, 10 uA
 XVCN2  VCN  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XVCP1  VCP  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XVCP2  VCP  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
-
-* Buffers: UK and VK carry only an inverter's gate, so they fall within
-* about 10 ns of the undershoot, and the switches' gates swing rail to rail.
-* The first inverter passes a small current while its input sits at the
-* detector's low level, which happens only during an undershoot.
-XUB1P  UKB  UK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XUB1N  UKB  UK   VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XUB2P  USG  UKB  VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.84 L=0.25 ad=0.24 as=0.24 pd=2.26  ps=2.26   $ opens the switch in about 1 ns
-XUB2N  USG  UKB  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XVB1P  VKB  VK   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XVB1N  VKB  VK   VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XVB2P  VSG  VKB  VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XVB2N  VSG  VKB  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * -----------------------------------------------------------------------------
 * Followers
