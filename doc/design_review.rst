@@ -274,3 +274,49 @@ models. The findings that held are listed in the table below.
      - minor
      - Counted in the IH sizing.
      - hysteresis at every corner.
+
+Review of the undershoot catch
+==============================
+
+The undershoot catch (doc/failures.rst, entry 34) was reviewed after it was
+built on the schematic, from the specification, the plan and a description
+of the change. The reviewer ran the schematic at the four corners on a copy
+of the project. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - IN at 0 V for 20 to 40 ns, or 150 mV under the baseline for 40 ns,
+       fires HIT 5 to 8 ns after the return at every corner, because the
+       deep detector's mirror held UK up for about 40 ns.
+     - serious
+     - Mirrors of W=0.5 L=0.5. Holds of 20 and 40 ns at 0 V still fire on
+       the extracted core at tt.
+     - Own row undershoot_short, missed and listed in signoff/pending.
+   * - U2
+     - The deep trip is 62 to 88 mV under the baseline, not 50 to 75 mV, so
+       at ss_hot an undershoot of 75 mV leaves the 5 mV threshold about
+       5 mV low, and a channel trimmed to 3.5 mV fires.
+     - major
+     - Not repaired. A trip flat over temperature, or a catch in proportion
+       to the missing current, is needed.
+     - Not covered by a row yet.
+   * - U3
+     - IN at 0 V while the channel wakes, returned within about 50 ns after
+       READY, fires HIT, because both catches are held off until READY.
+     - major
+     - Not repaired.
+     - Listed in signoff/pending (undershoot_wake).
+   * - U4
+     - IN held at VDDA leaves the threshold about 10 mV high for 100 to
+       160 ns, so a small pulse in that time is missed.
+     - minor
+     - Not repaired. The time is printed by the undershoot bench.
+     - Stretch row overload_recovery.

@@ -547,3 +547,16 @@ adds 2.4 uA, so analog power at tt went from 589.2 to 593.2 uW. The mirror
 case, IN held at VDDA, is not caught: GP's return loses its headroom in the
 same way, and the threshold is raised by 8 to 12 mV for 100 to 160 ns after
 the return (printed by the undershoot bench as overload_recovery).
+
+A review of the repair then found undershoots of 20 to 80 ns that still
+fired HIT, because the deep detector took about 40 ns to close the switch.
+Its 1 to 6 mirror of W=1 L=1 pfets held about 50 fF on UA, whose current dies
+away as the input side turns off, so the mirror kept pulling UK up. Mirrors
+of W=0.5 L=0.5 let go within a few ns. On the schematic at tt no hold of 20
+to 100 ns then fired HIT, but on the extracted core holds of 20 and 40 ns at
+0 V still do (undershoot_short, listed in signoff/pending). Buffering UK and
+VK with two inverters each did not help on the schematic (the 20 ns hold at
+0 V still fired) and was not kept. Drawn, the catch raised core_delay at the
+20 mV setting at ss_hot from 6.10 to 6.96 ns, about 0.5 ns of it from the
+shallow sinks releasing during the delay step, which starts 30 mV under the
+baseline at that setting.
