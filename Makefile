@@ -19,7 +19,7 @@ all: channel
 # -----------------------------------------------------------------------------
 # Main run: the whole channel at typical
 # -----------------------------------------------------------------------------
-channel: stimulus layout
+channel: stimulus layout netlist
 	$(SIGNOFF) sim signoff/strobe.toml channel --corner tt
 
 # -----------------------------------------------------------------------------
@@ -127,7 +127,7 @@ records:
 records-opcore: stimulus
 	$(call record,opcore,signoff/strobe.toml opcore --corner $(FOUR) --schematic -j 3)
 
-records-supplies: stimulus layout
+records-supplies: stimulus layout netlist
 	$(call record,supplies_equal,signoff/strobe.toml channel power sleep --corner $(EXTREMES) -j 3)
 	$(call record,supplies_vdda_low,signoff/strobe.toml channel power sleep --corner $(EXTREMES) --at vdd=1.62 --at vddd=1.98 -j 3)
 	$(call record,supplies_vdda_high,signoff/strobe.toml channel power sleep --corner $(EXTREMES) --at vdd=1.98 --at vddd=1.62 -j 3)
@@ -136,7 +136,7 @@ records-trim: layout
 	$(call record,tempcheck,records/strobe_records.toml tempcheck --corner tt --at temp=-20$(,)27$(,)85 -j 3)
 	$(call record,trimtemp,records/strobe_records.toml trimtemp --corner tt --samples $(TRIM_SAMPLES) -j 3)
 
-records-pulses: stimulus layout
+records-pulses: stimulus layout netlist
 	$(call record,channel_2p8,signoff/strobe.toml channel --corner $(HOT) --at threshold_mv=2.8 -j 2)
 	$(call record,pulses_2p8,signoff/strobe.toml pulses --corner $(HOT) --at threshold_mv=2.8 -j 2)
 	$(call record,hysteresis_2p8,signoff/strobe.toml hysteresis --corner $(HOT) --at threshold_mv=2.8$(,)5 --samples 0 -j 3)

@@ -135,3 +135,117 @@ def test_bad_files_refused(name):
 def test_missing_file_refused(tmp_path):
     with pytest.raises(FileNotFoundError):
         hits.read_table(tmp_path / "absent.txt")
+
+
+# -----------------------------------------------------------------------------
+# Hit counter readings
+# -----------------------------------------------------------------------------
+
+def counter_table(tp_pulses, hit_edges, test_windows, counts=None, end=3e-6, bit_level=None):
+    """A run in test mode whose COUNT follows the HIT edges inside each
+    window, or holds counts[window] from the window's last edge on."""
+    columns = table([], hit_edges, end=end, test_windows=test_windows, tp_pulses=tp_pulses)
+    for name in hits.COUNT_COLUMNS:
+        columns[name] = []
+    for moment in columns["time"]:
+        value = 0
+        for number, (start, stop) in enumerate(test_windows):
+            if start <= moment < stop:
+                value = min(sum(start <= edge <= moment for edge in hit_edges), hits.FULL_COUNT)
+                if counts is not None and value:
+                    value = counts[number]
+        for bit, name in enumerate(hits.COUNT_COLUMNS):
+            columns[name].append(1.8 if value >> bit & 1 else 0.0)
+    if bit_level is not None:
+        columns["v(c0)"] = [bit_level] * len(columns["time"])
+    return columns
+
+
+def two_windows(counts=None, answered=None, bit_level=None):
+    """Three tester pulses in a first window and two in a second."""
+    tp_pulses = [(0.3e-6, 2), (0.6e-6, 2), (0.9e-6, 2), (1.8e-6, 5), (2.1e-6, 10)]
+    answered = range(len(tp_pulses)) if answered is None else answered
+    edges = [first_crossing(*tp_pulses[index]) + 5e-9 for index in answered]
+    return counter_table(tp_pulses, edges, [(0.2e-6, 1.3e-6), (1.6e-6, 2.6e-6)], counts, bit_level=bit_level)
+
+
+def test_counter_known_answer():
+    assert hits.tally(two_windows()) == {"count_windows": 2, "counted": 5, "count_errors": 0}
+
+
+@pytest.mark.parametrize("counts, errors", [((4, 2), 1), ((2, 2), 1), ((3, 1), 1), ((3, 3), 1), ((6, 2), 3), ((3, 4), 2)])
+def test_counter_off_by_some(counts, errors):
+    assert hits.tally(two_windows(counts))["count_errors"] == errors
+
+
+def test_counter_bits_in_order():
+    columns = two_windows(counts=(6, 2))
+    assert hits.read_count(columns, 1.2e-6) == 6
+    assert hits.read_count(columns, 2.5e-6) == 2
+
+
+def test_counter_that_follows_a_missing_hit_still_differs_from_the_pulses_sent():
+    result = hits.tally(two_windows(answered=[0, 1, 3, 4]))
+    assert (result["counted"], result["count_errors"]) == (4, 1)
+
+
+def test_counter_bit_between_rails_is_an_error():
+    assert hits.tally(two_windows(bit_level=0.9))["count_errors"] == 2 + 2
+
+
+def test_counter_not_cleared_is_an_error():
+    columns = two_windows()
+    for index, moment in enumerate(columns["time"]):
+        if 1.3e-6 <= moment < 1.6e-6:
+            columns["v(c0)"][index] = columns["v(c1)"][index] = 1.8
+    assert hits.tally(columns)["count_errors"] == 1
+
+
+def test_window_error_saturates():
+    assert hits.window_error(127, 130, 130) == 0
+    assert hits.window_error(126, 130, 130) == 1
+    assert hits.window_error(127, 127, 126) == 1
+    assert hits.window_error(126, 127, 127) == 1
+    assert hits.window_error(None, 0, 0) == 1
+
+
+def test_window_error_takes_the_larger_difference_in_both_orders():
+    assert hits.window_error(5, 3, 4) == 2
+    assert hits.window_error(5, 4, 3) == 2
+
+
+def test_counter_needs_a_window():
+    columns = counter_table([], [], [])
+    with pytest.raises(hits.StimulusError):
+        hits.tally(columns)
+
+
+def test_counter_columns_missing_refused():
+    columns = two_windows()
+    del columns["v(c6)"]
+    with pytest.raises(ValueError):
+        hits.tally(columns)
+
+
+@pytest.mark.parametrize("name", ["hits_counter_garbled.txt", "hits_counter_missing.txt"])
+def test_counter_bad_files_refused(name):
+    with pytest.raises(ValueError):
+        hits.read_table(CASES / name, hits.COLUMNS + hits.COUNT_COLUMNS)
+
+
+def test_main_adds_count_errors(tmp_path, capsys):
+    columns = two_windows(counts=(4, 2))
+    names = hits.COLUMNS + hits.COUNT_COLUMNS
+    path = tmp_path / "hits.txt"
+    rows = zip(*(columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    hits.main(["hits.py", "--counter", str(path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert (printed["errors"], printed["count_errors"], printed["counted"]) == ("1", "1", "6")
+
+
+def test_main_without_counter_refuses_its_columns(tmp_path):
+    path = tmp_path / "hits.txt"
+    path.write_text(" ".join(hits.COLUMNS + hits.COUNT_COLUMNS) + "\n" + " ".join(["0"] * 17) + "\n" + " ".join(["1e-9"] + ["0"] * 16) + "\n")
+    with pytest.raises(ValueError):
+        hits.main(["hits.py", str(path)])
