@@ -114,23 +114,31 @@ def verify_deck(code):
 # One sample
 # -----------------------------------------------------------------------------
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def search(folder, vdd):
+    """The untrimmed trip of the mid code, the trips walked and the chosen
+    code; the untrimmed trip is None when it lies outside the search ramp."""
     untrimmed = channel_deck.code_trips(channel_deck.simulate("untrimmed", untrimmed_deck(vdd), folder), [MID_CODE])
     if MID_CODE not in untrimmed:
-        # The untrimmed trip lies outside the search ramp, so the sample can't be trimmed.
-        print(f"offset_mv = {OUT_OF_RANGE_MV:g}")
-        print(f"code = {MID_CODE}")
-        print(f"error_mv = {OUT_OF_RANGE_MV:g}")
-        return
+        return None, {}, None
     trip_mid = untrimmed[MID_CODE]
 
     start = estimate_code(trip_mid - SEARCH_SETTING)
     expected = trip_mid + (start - MID_CODE) * NOMINAL_STEP_MV
     trips = channel_deck.code_trips(channel_deck.simulate("search", search_deck(start, expected, vdd), folder), range(CODES))
     check_walk(trips)
-    code = choose_code(trips)
+    return trip_mid, trips, choose_code(trips)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    trip_mid, trips, code = search(folder, vdd)
+    if trip_mid is None:
+        # The untrimmed trip lies outside the search ramp, so the sample can't be trimmed.
+        print(f"offset_mv = {OUT_OF_RANGE_MV:g}")
+        print(f"code = {MID_CODE}")
+        print(f"error_mv = {OUT_OF_RANGE_MV:g}")
+        return
 
     checked = channel_deck.simulate("verify", verify_deck(code), folder)
     settled = {setting: volts_to_mv(checked.get(f"trip_{int(setting)}")) for setting in SETTINGS}
