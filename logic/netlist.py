@@ -18,6 +18,8 @@ SOURCE = ROOT / "logic" / "strobe_counter.sv"
 TOP = "strobe_counter"
 PORTS = ["HIT", "TEST", "READY"] + [f"COUNT{index}" for index in range(7)] + ["VDDD", "VSS"]
 SUPPLIES = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSS", "VNB": "VSS"}
+WATCHDOG_S = 120
+ATTEMPTS = 3
 DONT_USE = ["*probe*", "*lpflow*", "*clkdly*", "*dlygate*", "*dlymetal*"]
 
 
@@ -57,8 +59,19 @@ def synthesise(folder):
     scratch = folder / "tmp"
     scratch.mkdir(exist_ok=True)
     environment = dict(os.environ, TMPDIR=str(scratch))
-    result = subprocess.run(["yosys", "-q", "-l", str(folder / "synth.log"), "-s", str(script)],
-                            env=environment, capture_output=True, text=True)
+    # Yosys can deadlock with the yosys-abc process it drives through a pipe:
+    # both wait at no CPU, at random. A run takes seconds, so one that is
+    # still going after WATCHDOG_S is killed and started again, at most
+    # ATTEMPTS times in all, and then it fails.
+    for attempt in range(1, ATTEMPTS + 1):
+        try:
+            result = subprocess.run(["yosys", "-q", "-l", str(folder / "synth.log"), "-s", str(script)],
+                                    env=environment, capture_output=True, text=True, timeout=WATCHDOG_S)
+            break
+        except subprocess.TimeoutExpired:
+            print(f"note: yosys hung for {WATCHDOG_S} s (attempt {attempt} of {ATTEMPTS})", file=sys.stderr)
+    else:
+        raise RuntimeError(f"yosys hung in each of {ATTEMPTS} attempts")
     if result.returncode != 0:
         raise RuntimeError(f"yosys failed ({result.returncode}): {(result.stderr or result.stdout).strip()[-2000:]}")
 
