@@ -8,13 +8,18 @@ derate, the HIT period and the violations after routing."""
 
 import os
 import re
+import shutil
+import signal
 import subprocess
 import sys
 from pathlib import Path
 
+
 ROOT = Path(__file__).resolve().parent.parent
 PLACE = Path("sky130hd") / "strobe_counter" / "base"
 CLOCK_PORT = "HIT"
+WATCHDOG_S = 300
+ATTEMPTS = 3
 
 CORNER_LINE = re.compile(r"corner (\w+) setup_slack_ns (\S+) hold_slack_ns (\S+)")
 CLOCK_LINE = re.compile(r"create_clock -name (\S+) -period (\S+) .*\[get_ports \{?(\w+)\}?\]")
@@ -155,10 +160,26 @@ def measure(work):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     work = folder / "flow"
-    with open(folder / "flow.log", "w") as log:
-        result = subprocess.run([str(ROOT / "logic" / "flow.sh"), str(work)], stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise FlowError(f"logic/flow.sh failed ({result.returncode}), see {folder / 'flow.log'}")
+    # The flow's Yosys can deadlock with its ABC process at random, both at no
+    # CPU. The flow takes about a minute, so one still running after
+    # WATCHDOG_S is killed with its children and started afresh, at most
+    # ATTEMPTS times in all.
+    for attempt in range(1, ATTEMPTS + 1):
+        shutil.rmtree(work, ignore_errors=True)
+        with open(folder / "flow.log", "w") as log:
+            process = subprocess.Popen([str(ROOT / "logic" / "flow.sh"), str(work)], stdout=log,
+                                       stderr=subprocess.STDOUT, start_new_session=True)
+            try:
+                returncode = process.wait(timeout=WATCHDOG_S)
+                break
+            except subprocess.TimeoutExpired:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
+                print(f"note: the flow hung for {WATCHDOG_S} s (attempt {attempt} of {ATTEMPTS})", file=sys.stderr)
+    else:
+        raise FlowError(f"the flow hung in each of {ATTEMPTS} attempts, see {folder / 'flow.log'}")
+    if returncode != 0:
+        raise FlowError(f"logic/flow.sh failed ({returncode}), see {folder / 'flow.log'}")
     figures, (setup_corner, hold_corner) = measure(work)
     print(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
     for name, value in figures.items():
