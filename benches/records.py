@@ -245,7 +245,7 @@ APART = [
     ("Comparator cross-coupled loads", r"xcmp_xmx[pn][ab]?"),
     ("Hysteresis sink stacks", r"xpre_xhi\d+"),
     ("Hysteresis switches", r"xpre_xhs[nd]"),
-    ("Undershoot catch, off at rest", r"xpre_x(ud[ir]|up(a|k\d|r)|ut\d|usw|vd[ir]|vp(a|k\d|r)|vt\d|vs[np]|vc[np]\d)"),
+    ("Undershoot catch, off at rest", r"xpre_x(ud[ir]|up(a|k\d)|ut\d|usw|vd[ir]|vp(a|k\d)|vt\d|vs[np]|vc[np]\d)"),
     ("Output first stage", r"xout_xma[pn]\d*"),
     ("Output sleep hold", r"xout_xmas"),
     ("Output restorer", r"xout_xm(bp|bn|ln\d+|ls\d+|lp\d+)"),

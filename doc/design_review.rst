@@ -312,7 +312,8 @@ of the project. The findings are listed in the table below.
      - IN at 0 V while the channel wakes, returned within about 50 ns after
        READY, fires HIT, because both catches are held off until READY.
      - major
-     - Not repaired.
+     - The hold until READY was removed (its READY strap also slowed the
+       extracted wake to 1.01 us at ss_cold). The case was not run again.
      - Listed in signoff/pending (undershoot_wake).
    * - U4
      - IN held at VDDA leaves the threshold about 10 mV high for 100 to

@@ -539,8 +539,10 @@ the switch between DN and DP only for a deep undershoot, below the delay
 measurement's start. A second detector, with a mirror of 1 to 2, puts equal
 10 uA sinks on DN and DP from about 25 mV under VBL. The sinks are a common
 mode, so they leave the gain alone and can stay on through the delay step,
-and they hold DN low enough for the shallow range. Both are held off until
-READY. On the schematic at all four corners the threshold after -50 mV is
+and they hold DN low enough for the shallow range. A first cut held both
+off until READY, but the drawn READY strap slowed the extracted wake to
+1.01 us at ss_cold, so the hold was removed and the detectors work as soon
+as the NB line is up. On the schematic at all four corners the threshold after -50 mV is
 2.2 mV low and back within 1 mV in 55 to 75 ns, and after -150 mV and 0 V
 it is within 0.8 mV, with no false hit and every pulse detected. The catch
 adds 2.4 uA, so analog power at tt went from 589.2 to 593.2 uW. The mirror

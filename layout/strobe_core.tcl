@@ -37,9 +37,8 @@ array set model {
 set first {GP DP OP CP INP VBL}
 set last  {CN ON DN GN UK VK HA HB}
 
-# Nets with a strap column of their own. READY climbs to the undershoot
-# catch at the right edge, clear of the comparator's CP and CN tracks.
-array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 47.65 VR 39.95 READY 55.35}
+# Nets with a strap column of their own
+array set column {GP 34.05 DP 34.75 DN 35.45 GN 36.15 HB 47.65 VR 39.95}
 
 # The straps of these nets keep the columns on either side free. HA and HB
 # climb from the output stage all the way up to the hysteresis switches,
@@ -474,14 +473,12 @@ row up {
 row up {
     XUPA   p    0.5   0.5   1   UA    UA     VDDA  VDDA
     XUPK   p    0.5   0.5   6   VDDA  UA     UK    VDDA
-    XUPR   p    0.42  0.25  1   UK    READY  VDDA  VDDA
     XUT    ns   2     1     4   VSS   NB     UT    VSS
     XUDI   nl   4     1     1   UA    INP    UT    VSS
     XUDR   nl   4     1     1   UT    VBL    UK    VSS
     XVDR   nl   4     1     1   VK    VBL    VT    VSS
     XVDI   nl   4     1     1   VT    INP    VA    VSS
     XVT    ns   2     1     4   VT    NB     VSS   VSS
-    XVPR   p    0.42  0.25  1   VK    READY  VDDA  VDDA
     XVPK   p    0.5   0.5   2   VDDA  VA     VK    VDDA
     XVPA   p    0.5   0.5   1   VA    VA     VDDA  VDDA
 }

@@ -2,7 +2,7 @@
 * strobe_preamp.spice    resistor-loaded preamplifier with threshold level shift
 * =============================================================================
 
-.subckt strobe_preamp INP VBL VTHR VDAC VMID NB PB READY HA HB OP ON VDDA VSS
+.subckt strobe_preamp INP VBL VTHR VDAC VMID NB PB HA HB OP ON VDDA VSS
 
 * Every current sink is a copy of the bias cell's NB unit (nfet_01v8 W=2 L=1),
 * repeated rather than widened, so that ratios hold without width effects.
@@ -185,7 +185,6 @@ XUPK3  UK   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=
 XUPK4  UK   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
 XUPK5  UK   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
 XUPK6  UK   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
-XUPR   UK   READY VDDA VDDA sky130_fd_pr__pfet_01v8    W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ holds the switch open until READY
 XUT1   UT   NB   UT1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ NB units in series, about 1.2 uA
 XUT2   UT1  NB   UT2  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XUT3   UT2  NB   UT3  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -200,7 +199,6 @@ XVDR   VK   VBL  VT   VSS  sky130_fd_pr__nfet_01v8_lvt W=4    L=1    ad=1.16 as=
 XVPA   VA   VA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58   $ mirror of 1 to 2
 XVPK1  VK   VA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
 XVPK2  VK   VA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
-XVPR   VK   READY VDDA VDDA sky130_fd_pr__pfet_01v8    W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ as XUPR
 XVT1   VT   NB   VT1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ as XUT1 to XUT4
 XVT2   VT1  NB   VT2  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XVT3   VT2  NB   VT3  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58

@@ -78,7 +78,8 @@ pull DN and DP down together, and from 50 to 75 mV under VBL (n Vt ln 6) a
 switch of about RL/4 joins DN and DP. The sinks are a common mode and leave
 the gain alone. The switch divides the gain while it is closed, so its trip
 lies below the start of the delay measurement's step (45 mV under VBL at the
-5 mV setting). Both are held off until READY and draw 2.4 uA between them.
+5 mV setting). Both work as soon as the NB line is up and draw 2.4 uA
+between them.
 The `undershoot` bench holds IN 50 mV and 150 mV under the baseline and at
 0 V, then at VDDA, for 1 us each, sends a pulse of twice the setting 20 ns
 and 1 us after each return, and prints the time the threshold takes to come
