@@ -88,6 +88,33 @@ raised by about 10 mV for 100 to 160 ns.
 
 ## Results
 
+The preamplifier's undershoot catch, the TEST and READY shifters, the
+counter, its flow, the error model and the tester scan were added after the
+runs of the table below, which stays as the record of commit fd211b3. The
+figures of the present design measured so far are given in the next table,
+each from the run named beside it; every extracted figure comes from the
+core as Magic extracts it from `layout/strobe_core.tcl`. The whole sign-off
+of the present design is printed by CI and is not copied here.
+
+| Row | Limit | Figure | Where | Run |
+|-----|-------|--------|-------|-----|
+| core_delay | at most 8 ns | 6.93 ns | worst corner, 20 mV | `signoff run signoff/strobe_core.toml`, 56ba50c, extracted (SIGNOFF PASS) |
+| wake | at most 1 us | 0.900 us | ss_cold | `signoff sim ... wake --corner ss_cold`, 56ba50c, extracted |
+| undershoot (own) | 0 errors | 0 | tt | `signoff sim ... undershoot --corner tt`, 56ba50c, extracted |
+| undershoot_recovery (stretch) | none | 62 ns | tt, after 50 mV under | same run |
+| overload_recovery (stretch) | none | 118 ns | tt, after VDDA | same run |
+| undershoot_short (own) | 0 errors | 2, missed | tt, 20 and 40 ns at 0 V | `signoff sim ... undershoot_short --corner tt`, dd2e198, extracted |
+| power | at most 600 uW | 593.1 uW | tt | `signoff sim ... power --corner tt`, extracted, first drawing of the catch |
+| model_delay | at most 15 % | 0.29 % | tt | `signoff sim ... model --corner tt`, 0d00731, extracted |
+| walk (stretch) | at most 8 ns | 4.84 ns | tt, model | same run |
+| jitter (stretch) | at most 60 ps | 79.9 ps, missed | tt, model estimate | same run |
+| counter_failures, counter_reset | 0 | 0, 0 | Icarus, 7270 checks | `signoff sim ... counter`, 4550ae3 |
+| flow slack | at least 0 ns | setup 2.62, hold 0.28 ns | slow and fast, 5 % derate, 10 ns | `signoff sim ... flow`, branch of the flow before merging |
+| counter_in_channel (own) | 0 errors | 0 | tt | `signoff sim ... channel_full --corner tt`, branch of the counter before merging |
+| tester_scan (own) | at most 1 code | 1 | tt | `signoff sim ... tester_scan --corner tt`, branch of the counter before merging |
+
+The table of fd211b3 follows.
+
 The table below gives the worst figure of each row, with the range over the
 four corners, settings or samples in brackets, from two runs of commit
 fd211b3. The extracted column comes from the whole `signoff run
@@ -188,8 +215,8 @@ version.
 | Figure | Value |
 |--------|-------|
 | Width | 56.55 um |
-| Height | 233.75 um |
-| Area | 13,219 um2 |
+| Height | 233.16 um |
+| Area | 13,185 um2 |
 
 Every channel bench simulates the core as Magic extracts it from this
 layout, with capacitance only, while the mux, the bias cell and the DAC stay
