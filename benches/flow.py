@@ -14,7 +14,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-
 ROOT = Path(__file__).resolve().parent.parent
 PLACE = Path("sky130hd") / "strobe_counter" / "base"
 CLOCK_PORT = "HIT"
