@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 64
 MID_CODE = 32
-NOMINAL_STEP_MV = 1.17
+NOMINAL_STEP_MV = 0.90
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # A failed measure is handled by the caller, which sees its value missing.
 FAILURES = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: measure)|simulation\(s\) aborted|Timestep too small|Transient op", re.M)

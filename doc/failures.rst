@@ -130,7 +130,7 @@ each gate got its own RC-slowed line, and the paths switch make-before-break.
 The glitch is now under 0.7 mV at every corner.
 
 15. Bias cell inverter leakage at ff_hot
-=================================
+========================================
 
 XEN2P and XTI2P are off through sleep with their drains at VSS, and at
 L=0.15 they leaked 82 and 37 nA at ff, 85 C, most of the bias cell's sleep
@@ -562,3 +562,55 @@ VK with two inverters each did not help on the schematic (the 20 ns hold at
 20 mV setting at ss_hot from 6.10 to 6.96 ns, about 0.5 ns of it from the
 shallow sinks releasing during the delay step, which starts 30 mV under the
 baseline at that setting.
+
+35. Threshold error after trim at the edge once the catch was drawn
+===================================================================
+
+With the undershoot catch drawn, trim_error in CI (30 fixed-seed samples at
+tt, extracted core) gave 3.02 mV at sample 28 against the 3 mV limit; before
+the catch the same row gave 2.60 mV. The catch added devices, so every
+sample drew new mismatch, and the old figure had only been a lucky draw: the
+schematic had already given 3.11 mV. The error is largest at the 50 mV
+setting. The code is chosen at 20 mV, so the 50 mV trip carries the half
+code left at 20 mV plus 30 mV times the mapping's scale error. On the
+extracted core the scale from 20 to 50 mV was 0.977 on average with a sigma
+of 3.3 % between samples, and the residual at 20 mV reached 0.63 mV.
+
+Trim runs of 30 samples at tt on copies (``signoff sim ... trim --samples
+30``) and single runs with one device moved on purpose gave the
+contributions. Per mV of voltage offset in GT the 50 mV trip moves -0.20 mV
+and per mV in the pair +0.20 mV, because the trim current corrects a
+voltage offset exactly only at the setting where it was found. A 5 %
+mismatch of the GP return changes nothing at 50 mV: current offsets add to
+the trim current and cancel at every setting. GT's tail moves the scale by
+1.05 % per %, the pair's tail by -0.95 % per %, RS on the GP side by 0.9 %
+per % and RL on one side by -0.36 % per %.
+
+==========================================  ============================================
+Attempt (copy of the core)                  Result, 30 samples at tt
+==========================================  ============================================
+RS units 2.3 % longer (L=6.60)              schematic: worst 2.72 mV and scale 0.987,
+                                            but the trimmed release point at 5 mV fell
+                                            0.3 mV, and RS shares one resistor array
+                                            with RL, so it cannot be drawn longer alone
+GT's tail as 8 stacks of two NB units       schematic: the stacks give less current
+(4.5 times the area)                        than four units, scale 0.875, worst 5.53 mV
+GT's tail as 9 stacks of two NB units       schematic: scale sigma 2.9 % against 3.2 %,
+                                            worst 2.95 mV; the worst sample's error
+                                            comes from elsewhere, not worth a row of
+                                            18 more devices
+Trim string segments of 581 Ohm in place    extracted: residual at 20 mV within 0.45
+of 800 (step about 1.2 to 0.9 mV)           mV, release point 1.51 mV, but worst 2.95
+                                            mV (the scale error is untouched)
+The same with GT's and GD's tails 2 %       extracted: worst 2.50 mV and scale 0.997,
+wide (W=2.04)                               but the release point fell to 1.13 mV
+==========================================  ============================================
+
+The kept repair is the finer trim string with GT's and GD's tails 1.5 %
+wide (W=2.03). GD's sinks grow with GT's tail so that the standing currents
+on GP and GN stay equal. On the extracted core at tt it gave a worst error
+of 2.06 mV (scale 0.993 from 20 to 50 mV, sigma 3.3 %), a trimmed release
+point of at least 1.29 mV and codes 20 to 47. The trim span from mid code
+fell with the step, from 35.0 to 26.8 mV at the worst corner (ff_hot,
+``signoff sim ... trimsweep --corner ff_hot``, extracted), still over the 20
+mV that trim_down and trim_up ask.

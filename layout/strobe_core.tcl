@@ -429,10 +429,10 @@ row down {
 }
 
 row up {
-    XMDA1  n    2     1     1   GDA   NB     VSS   VSS
-    XMDA2  n    2     1     1   GDA   NB     VSS   VSS
-    XMDB1  n    2     1     1   GDB   NB     VSS   VSS
-    XMDB2  n    2     1     1   GDB   NB     VSS   VSS
+    XMDA1  n    2.03  1     1   GDA   NB     VSS   VSS
+    XMDA2  n    2.03  1     1   GDA   NB     VSS   VSS
+    XMDB1  n    2.03  1     1   GDB   NB     VSS   VSS
+    XMDB2  n    2.03  1     1   GDB   NB     VSS   VSS
     XMFP   nlw  4     0.25  4   VDDA  GP     OP    OP
     XMFN   nlw  4     0.25  4   VDDA  GN     ON    ON
     XMSP1  n    2     1     1   OP    NB     VSS   VSS
@@ -511,8 +511,8 @@ strip RFIELDQ {
 
 row up {
     dummy  n    2     1     1   VSS   VSS    VSS   VSS
-    XMTT1  n    2     1     1   GTS   NB     VSS   VSS
-    XMTT2  n    2     1     1   GTS   NB     VSS   VSS
+    XMTT1  n    2.03  1     1   GTS   NB     VSS   VSS
+    XMTT2  n    2.03  1     1   GTS   NB     VSS   VSS
     XMTL1  n    2     1     1   TAIL  NB     VSS   VSS
     XMTL2  n    2     1     1   TAIL  NB     VSS   VSS
     XMTL3  n    2     1     1   TAIL  NB     VSS   VSS
@@ -529,8 +529,8 @@ row up {
     XMTL14 n    2     1     1   TAIL  NB     VSS   VSS
     XMTL15 n    2     1     1   TAIL  NB     VSS   VSS
     XMTL16 n    2     1     1   TAIL  NB     VSS   VSS
-    XMTT3  n    2     1     1   GTS   NB     VSS   VSS
-    XMTT4  n    2     1     1   GTS   NB     VSS   VSS
+    XMTT3  n    2.03  1     1   GTS   NB     VSS   VSS
+    XMTT4  n    2.03  1     1   GTS   NB     VSS   VSS
     dummy  n    2     1     1   VSS   VSS    VSS   VSS
 }
 newrow {} 0 {}

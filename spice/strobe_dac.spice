@@ -45,7 +45,7 @@ XMT2 TAP64 PR VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 
 
 * string sink
 XMR  SINKG PR    VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PR unit for the sink
-XMD  SINKG SINKG VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vgs near the 0.74 V string bottom
+XMD  SINKG SINKG VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vgs under the 0.81 V string bottom
 XMS1 TAP0  SINKG VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:2 of XMD
 XMS2 TAP0  SINKG VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:2 of XMD
 
@@ -54,71 +54,73 @@ XMS2 TAP0  SINKG VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.
 XMOFF SINKG ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only discharges the sink gate
 
 * string
-* Every segment is 800 Ohm (a 221 Ohm head and the body), 8 mV at 10 uA. TAP32 is VBL.
-XR0  TAP0  TAP1  VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR1  TAP1  TAP2  VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR2  TAP2  TAP3  VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR3  TAP3  TAP4  VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR4  TAP4  TAP5  VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR5  TAP5  TAP6  VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR6  TAP6  TAP7  VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR7  TAP7  TAP8  VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR8  TAP8  TAP9  VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR9  TAP9  TAP10 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR10 TAP10 TAP11 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR11 TAP11 TAP12 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR12 TAP12 TAP13 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR13 TAP13 TAP14 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR14 TAP14 TAP15 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR15 TAP15 TAP16 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR16 TAP16 TAP17 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR17 TAP17 TAP18 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR18 TAP18 TAP19 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR19 TAP19 TAP20 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR20 TAP20 TAP21 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR21 TAP21 TAP22 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR22 TAP22 TAP23 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR23 TAP23 TAP24 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR24 TAP24 TAP25 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR25 TAP25 TAP26 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR26 TAP26 TAP27 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR27 TAP27 TAP28 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR28 TAP28 TAP29 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR29 TAP29 TAP30 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR30 TAP30 TAP31 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR31 TAP31 VBL   VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR32 VBL   TAP33 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR33 TAP33 TAP34 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR34 TAP34 TAP35 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR35 TAP35 TAP36 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR36 TAP36 TAP37 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR37 TAP37 TAP38 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR38 TAP38 TAP39 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR39 TAP39 TAP40 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR40 TAP40 TAP41 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR41 TAP41 TAP42 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR42 TAP42 TAP43 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR43 TAP43 TAP44 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR44 TAP44 TAP45 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR45 TAP45 TAP46 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR46 TAP46 TAP47 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR47 TAP47 TAP48 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR48 TAP48 TAP49 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR49 TAP49 TAP50 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR50 TAP50 TAP51 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR51 TAP51 TAP52 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR52 TAP52 TAP53 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR53 TAP53 TAP54 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR54 TAP54 TAP55 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR55 TAP55 TAP56 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR56 TAP56 TAP57 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR57 TAP57 TAP58 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR58 TAP58 TAP59 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR59 TAP59 TAP60 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR60 TAP60 TAP61 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR61 TAP61 TAP62 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR62 TAP62 TAP63 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
-XR63 TAP63 TAP64 VSS sky130_fd_pr__res_high_po_1p41 L=2.26 $ 800 Ohm segment
+* Every segment is 581 Ohm (a 221 Ohm head and 360 Ohm of body), 5.8 mV at
+* 10 uA, so a code moves the threshold about 0.9 mV and the half code left
+* after trim is under 0.45 mV. TAP32 is VBL.
+XR0  TAP0  TAP1  VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR1  TAP1  TAP2  VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR2  TAP2  TAP3  VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR3  TAP3  TAP4  VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR4  TAP4  TAP5  VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR5  TAP5  TAP6  VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR6  TAP6  TAP7  VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR7  TAP7  TAP8  VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR8  TAP8  TAP9  VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR9  TAP9  TAP10 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR10 TAP10 TAP11 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR11 TAP11 TAP12 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR12 TAP12 TAP13 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR13 TAP13 TAP14 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR14 TAP14 TAP15 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR15 TAP15 TAP16 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR16 TAP16 TAP17 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR17 TAP17 TAP18 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR18 TAP18 TAP19 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR19 TAP19 TAP20 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR20 TAP20 TAP21 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR21 TAP21 TAP22 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR22 TAP22 TAP23 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR23 TAP23 TAP24 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR24 TAP24 TAP25 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR25 TAP25 TAP26 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR26 TAP26 TAP27 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR27 TAP27 TAP28 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR28 TAP28 TAP29 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR29 TAP29 TAP30 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR30 TAP30 TAP31 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR31 TAP31 VBL   VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR32 VBL   TAP33 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR33 TAP33 TAP34 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR34 TAP34 TAP35 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR35 TAP35 TAP36 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR36 TAP36 TAP37 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR37 TAP37 TAP38 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR38 TAP38 TAP39 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR39 TAP39 TAP40 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR40 TAP40 TAP41 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR41 TAP41 TAP42 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR42 TAP42 TAP43 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR43 TAP43 TAP44 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR44 TAP44 TAP45 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR45 TAP45 TAP46 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR46 TAP46 TAP47 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR47 TAP47 TAP48 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR48 TAP48 TAP49 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR49 TAP49 TAP50 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR50 TAP50 TAP51 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR51 TAP51 TAP52 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR52 TAP52 TAP53 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR53 TAP53 TAP54 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR54 TAP54 TAP55 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR55 TAP55 TAP56 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR56 TAP56 TAP57 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR57 TAP57 TAP58 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR58 TAP58 TAP59 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR59 TAP59 TAP60 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR60 TAP60 TAP61 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR61 TAP61 TAP62 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR62 TAP62 TAP63 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
+XR63 TAP63 TAP64 VSS sky130_fd_pr__res_high_po_1p41 L=1.405 $ 581 Ohm segment
 
 * trim bits
 XB0 TRIM0 S0 SB0 VDDA VSS strobe_dac_bit

@@ -6,6 +6,10 @@
 
 * Every current sink is a copy of the bias cell's NB unit (nfet_01v8 W=2 L=1),
 * repeated rather than widened, so that ratios hold without width effects.
+* GT's and GD's tails alone are drawn 1.5 % wide (W=2.03): the pair's
+* compression left the threshold's scale 2.3 % low on the extracted core, and
+* GT's transconductance follows its tail current. GD's sinks grow with GT's
+* so that the standing currents on GP and GN stay equal.
 * GT, GD and each input device are built from one lvt unit (W=16 L=0.5) for
 * the same reason: the 1:1 threshold rests on the GT to pair ratio.
 
@@ -73,10 +77,10 @@ XCSN   GN   DN   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * so it compresses as the pair does and the threshold tracks to 50 mV.
 XMTH   GP   VTHR GTS  VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ quarter of the pair
 XMTB   GTD  VBL  GTS  VSS  sky130_fd_pr__nfet_01v8_lvt W=16  L=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMTT1  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 NB units, 20 uA
-XMTT2  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTT3  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTT4  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTT1  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2.03 L=1    ad=0.59 as=0.59 pd=4.64 ps=4.64  $ 4 NB units 1.5 % wide, 20.3 uA: lifts the mapping's scale by 1.6 %
+XMTT2  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2.03 L=1    ad=0.59 as=0.59 pd=4.64 ps=4.64
+XMTT3  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2.03 L=1    ad=0.59 as=0.59 pd=4.64 ps=4.64
+XMTT4  GTS  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2.03 L=1    ad=0.59 as=0.59 pd=4.64 ps=4.64
 * The idle drain sits near GP so that both devices see the same Vds.
 XRTD1  VDDA TD1  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45  $ 12 RL units in series, about 43 kOhm
 XRTD2  TD1  TD2  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
@@ -113,10 +117,10 @@ XRDG11 GR10 GR11 VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
 XRDG12 GR11 GR12 VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
 XRDG13 GR12 GR13 VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
 XRDG14 GR13 GDB  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
-XMDA1  GDA  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 NB units, 10 uA
-XMDA2  GDA  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDB1  GDB  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDB2  GDB  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2   L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDA1  GDA  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2.03 L=1    ad=0.59 as=0.59 pd=4.64 ps=4.64  $ 2 NB units 1.5 % wide, 10.15 uA, as GT's standing current
+XMDA2  GDA  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2.03 L=1    ad=0.59 as=0.59 pd=4.64 ps=4.64
+XMDB1  GDB  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2.03 L=1    ad=0.59 as=0.59 pd=4.64 ps=4.64
+XMDB2  GDB  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2.03 L=1    ad=0.59 as=0.59 pd=4.64 ps=4.64
 XRDD1  VDDA DD1  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45  $ 12 RL units in series, idle drain near GN as for GT
 XRDD2  DD1  DD2  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
 XRDD3  DD2  DD3  VSS  sky130_fd_pr__res_high_po_0p69 L=6.45
