@@ -313,8 +313,14 @@ of the project. The findings are listed in the table below.
        READY, fires HIT, because both catches are held off until READY.
      - major
      - The hold until READY was removed (its READY strap also slowed the
-       extracted wake to 1.01 us at ss_cold). The case was not run again.
-     - Listed in signoff/pending (undershoot_wake).
+       extracted wake to 1.01 us at ss_cold). The bench undershoot_wake now
+       wakes the channel five times with IN at 0 V and returns IN 0.65 to
+       1.10 us after EN, on both sides of READY (0.71 to 0.90 us after EN),
+       each return followed by a pulse of twice the setting. On the extracted
+       core it gave no missing or extra hit at tt, ss_cold, ss_hot and ff_hot
+       (``signoff sim ... undershoot_wake --corner C`` of 019adb6 with the
+       bench added).
+     - Own row undershoot_wake, met.
    * - U4
      - IN held at VDDA leaves the threshold about 10 mV high for 100 to
        160 ns, so a small pulse in that time is missed.

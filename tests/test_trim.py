@@ -15,9 +15,10 @@ import trimsweep
 # -----------------------------------------------------------------------------
 
 def test_estimate_code_direction():
-    # A trip 5.85 mV high needs the threshold lowered: five codes down.
-    assert trim.estimate_code(5.85) == 27
-    assert trim.estimate_code(-5.85) == 37
+    # A trip five nominal steps high needs the threshold lowered: five codes down.
+    five_steps = 5 * channel_deck.NOMINAL_STEP_MV
+    assert trim.estimate_code(five_steps) == 27
+    assert trim.estimate_code(-five_steps) == 37
 
 
 def test_estimate_code_clipped_to_range():

@@ -84,7 +84,10 @@ The `undershoot` bench holds IN 50 mV and 150 mV under the baseline and at
 0 V, then at VDDA, for 1 us each, sends a pulse of twice the setting 20 ns
 and 1 us after each return, and prints the time the threshold takes to come
 back within 1 mV. IN held at VDDA is not caught, and it leaves the threshold
-raised by about 10 mV for 100 to 160 ns.
+raised by about 10 mV for 100 to 160 ns. The `undershoot_wake` bench wakes
+the channel five times with IN held at 0 V and returns IN 0.65 to 1.10 us
+after EN, on both sides of READY, each return followed by a pulse of twice
+the setting.
 
 ## Results
 
@@ -98,18 +101,23 @@ of the present design is printed by CI and is not copied here.
 
 | Row | Limit | Figure | Where | Run |
 |-----|-------|--------|-------|-----|
-| core_delay | at most 8 ns | 6.93 ns | worst corner, 20 mV | `signoff run signoff/strobe_core.toml`, 56ba50c, extracted (SIGNOFF PASS) |
+| core_delay | at most 8 ns | 6.92 ns | ss_hot, 20 mV (5.32 ns at best) | `signoff run signoff/strobe_core.toml`, 019adb6, extracted (SIGNOFF PASS) |
 | wake | at most 1 us | 0.900 us | ss_cold | `signoff sim ... wake --corner ss_cold`, 56ba50c, extracted |
 | undershoot (own) | 0 errors | 0 | tt | `signoff sim ... undershoot --corner tt`, 56ba50c, extracted |
 | undershoot_recovery (stretch) | none | 62 ns | tt, after 50 mV under | same run |
 | overload_recovery (stretch) | none | 118 ns | tt, after VDDA | same run |
 | undershoot_short (own) | 0 errors | 2, missed | tt, 20 and 40 ns at 0 V | `signoff sim ... undershoot_short --corner tt`, dd2e198, extracted |
-| power | at most 600 uW | 593.1 uW | tt | `signoff sim ... power --corner tt`, extracted, first drawing of the catch |
+| undershoot_wake (own) | 0 errors | 0 | tt, ss_cold, ss_hot, ff_hot | `signoff sim ... undershoot_wake --corner C`, 019adb6 with the bench, extracted |
+| power | at most 600 uW | 594.3 uW | tt | `signoff sim ... power --corner tt`, 019adb6, extracted |
+| trim_error | at most 3 mV | 2.06 mV (0.14 to 2.06) | tt, sample 21 of 30 | `signoff sim ... trim --corner tt --samples 30`, 019adb6, extracted |
+| trim_inside | codes 1 to 62 | 20 to 47 | tt, 30 samples | same run |
+| release_trimmed (own) | at least 1 mV | 1.29 mV (1.29 to 3.06) | tt, sample 17 | same run |
+| trim_down, trim_up | at least 20 mV | 26.8 and 27.4 mV | ff_hot (tt: 28.2 and 29.9 mV) | `signoff sim ... trimsweep --corner ff_hot` and `--corner tt`, 019adb6, extracted |
 | model_delay | at most 15 % | 0.29 % | tt | `signoff sim ... model --corner tt`, 0d00731, extracted |
 | walk (stretch) | at most 8 ns | 4.84 ns | tt, model | same run |
 | jitter (stretch) | at most 60 ps | 79.9 ps, missed | tt, model estimate | same run |
-| counter_failures, counter_reset | 0 | 0, 0 | Icarus, 7270 checks | `signoff sim ... counter`, 4550ae3 |
-| flow slack | at least 0 ns | setup 2.62, hold 0.28 ns | slow and fast, 5 % derate, 10 ns | `signoff sim ... flow`, branch of the flow before merging |
+| counter_failures, counter_reset | 0 | 0, 0 | Icarus, 7270 checks | `signoff sim ... counter`, 4550ae3; met again in the CI run of c5df421 |
+| flow slack | at least 0 ns | setup 2.62, hold 0.28 ns | slow and fast, 5 % derate, 10 ns | `signoff sim ... flow`, branch of the flow before merging; met again in the CI run of c5df421 |
 | counter_in_channel (own) | 0 errors | 0 | tt | `signoff sim ... channel_full --corner tt`, branch of the counter before merging |
 | tester_scan (own) | at most 1 code | 1 | tt | `signoff sim ... tester_scan --corner tt`, branch of the counter before merging |
 
