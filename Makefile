@@ -63,9 +63,14 @@ stimulus-check: stimulus
 # -----------------------------------------------------------------------------
 test: setup stimulus-check layout netlist pytest signoff pending
 
-# pytest is the one package the tests need beyond the machine's tools.
+# pytest is the one package the tests need beyond the machine's tools. A
+# Python that its distribution manages refuses pip, so Debian's package
+# stands in there.
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	@$(PYTHON) -c "import pytest" 2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest \
+	  || { apt-get update -q && apt-get install -y -q --no-install-recommends python3-pytest; }
+	@$(PYTHON) -c "import pytest; print('pytest', pytest.__version__)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

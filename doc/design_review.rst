@@ -297,9 +297,12 @@ of the project. The findings are listed in the table below.
        fires HIT 5 to 8 ns after the return at every corner, because the
        deep detector's mirror held UK up for about 40 ns.
      - serious
-     - Mirrors of W=0.5 L=0.5. Holds of 20 and 40 ns at 0 V still fire on
-       the extracted core at tt.
-     - Own row undershoot_short, missed and listed in signoff/pending.
+     - Mirrors of W=0.5 L=0.5, which left holds of 20 and 40 ns at 0 V
+       firing on the extracted core at tt, then the deep detector's tail
+       halved from four NB units in series to two, about 2.4 uA, so UK
+       falls twice as fast. On the extracted core no hold then fires at tt,
+       ss_cold, ss_hot and ff_hot.
+     - Own row undershoot_short, met.
    * - U2
      - The deep trip is 62 to 88 mV under the baseline, not 50 to 75 mV, so
        at ss_hot an undershoot of 75 mV leaves the 5 mV threshold about
@@ -318,8 +321,8 @@ of the project. The findings are listed in the table below.
        1.10 us after EN, on both sides of READY (0.71 to 0.90 us after EN),
        each return followed by a pulse of twice the setting. On the extracted
        core it gave no missing or extra hit at tt, ss_cold, ss_hot and ff_hot
-       (``signoff sim ... undershoot_wake --corner C`` of 019adb6 with the
-       bench added).
+       (``signoff sim ... undershoot_wake --corner C``, with the deep
+       detector's tail of four NB units in series and again with two).
      - Own row undershoot_wake, met.
    * - U4
      - IN held at VDDA leaves the threshold about 10 mV high for 100 to

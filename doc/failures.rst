@@ -563,6 +563,16 @@ VK with two inverters each did not help on the schematic (the 20 ns hold at
 shallow sinks releasing during the delay step, which starts 30 mV under the
 baseline at that setting.
 
+A third change for the short holds, after the smaller mirrors and the
+buffers, was kept (``signoff sim ... undershoot_short`` on the extracted
+core). The deep detector's tail of four NB units in
+series carried about 1.2 uA, and UK, with about 40 fF of switch gate and
+wire, fell at about 30 mV/ns, so the switch began to conduct 15 to 20 ns
+after the undershoot. A tail of two NB units in series, about 2.4 uA, halves
+that time. With it no hold of 20 to 100 ns fires HIT on the extracted core at
+tt, ss_cold, ss_hot and ff_hot, and the row undershoot still gives no false
+hit. It costs 1.2 uA: analog power at tt rose from 594.3 to 596.4 uW.
+
 35. Threshold error after trim at the edge once the catch was drawn
 ===================================================================
 

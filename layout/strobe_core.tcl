@@ -473,7 +473,7 @@ row up {
 row up {
     XUPA   p    0.5   0.5   1   UA    UA     VDDA  VDDA
     XUPK   p    0.5   0.5   6   VDDA  UA     UK    VDDA
-    XUT    ns   2     1     4   VSS   NB     UT    VSS
+    XUT    ns   2     1     2   VSS   NB     UT    VSS
     XUDI   nl   4     1     1   UA    INP    UT    VSS
     XUDR   nl   4     1     1   UT    VBL    UK    VSS
     XVDR   nl   4     1     1   VK    VBL    VT    VSS

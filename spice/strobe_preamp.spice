@@ -189,10 +189,8 @@ XUPK3  UK   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=
 XUPK4  UK   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
 XUPK5  UK   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
 XUPK6  UK   UA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
-XUT1   UT   NB   UT1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ NB units in series, about 1.2 uA
-XUT2   UT1  NB   UT2  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
-XUT3   UT2  NB   UT3  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
-XUT4   UT3  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
+XUT1   UT   NB   UT1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ two NB units in series, about 2.4 uA, so UK falls in time for a 20 ns undershoot
+XUT2   UT1  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XUSW   DN   UK   DP   VDDA sky130_fd_pr__pfet_01v8_lvt W=8    L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ near RL/4 closed, so DN stays within 15 mV of idle
 
 * A shallow undershoot is met by equal sinks on DN and DP, turned on once INP
@@ -203,7 +201,7 @@ XVDR   VK   VBL  VT   VSS  sky130_fd_pr__nfet_01v8_lvt W=4    L=1    ad=1.16 as=
 XVPA   VA   VA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58   $ mirror of 1 to 2
 XVPK1  VK   VA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
 XVPK2  VK   VA   VDDA VDDA sky130_fd_pr__pfet_01v8     W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
-XVT1   VT   NB   VT1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ as XUT1 to XUT4
+XVT1   VT   NB   VT1  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ four NB units in series, about 1.2 uA
 XVT2   VT1  NB   VT2  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XVT3   VT2  NB   VT3  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XVT4   VT3  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58 as=0.58 pd=4.58  ps=4.58

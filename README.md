@@ -78,7 +78,7 @@ pull DN and DP down together, and from 50 to 75 mV under VBL (n Vt ln 6) a
 switch of about RL/4 joins DN and DP. The sinks are a common mode and leave
 the gain alone. The switch divides the gain while it is closed, so its trip
 lies below the start of the delay measurement's step (45 mV under VBL at the
-5 mV setting). Both work as soon as the NB line is up and draw 2.4 uA
+5 mV setting). Both work as soon as the NB line is up and draw 3.6 uA
 between them.
 The `undershoot` bench holds IN 50 mV and 150 mV under the baseline and at
 0 V, then at VDDA, for 1 us each, sends a pulse of twice the setting 20 ns
@@ -95,20 +95,21 @@ The preamplifier's undershoot catch, the TEST and READY shifters, the
 counter, its flow, the error model and the tester scan were added after the
 runs of the table below, which stays as the record of commit fd211b3. The
 figures of the present design measured so far are given in the next table,
-each from the run named beside it; every extracted figure comes from the
+each from the run named beside it (a run with no commit named is of the
+commit that last changed this table); every extracted figure comes from the
 core as Magic extracts it from `layout/strobe_core.tcl`. The whole sign-off
 of the present design is printed by CI and is not copied here.
 
 | Row | Limit | Figure | Where | Run |
 |-----|-------|--------|-------|-----|
-| core_delay | at most 8 ns | 6.92 ns | ss_hot, 20 mV (5.32 ns at best) | `signoff run signoff/strobe_core.toml`, 019adb6, extracted (SIGNOFF PASS) |
-| wake | at most 1 us | 0.900 us | ss_cold | `signoff sim ... wake --corner ss_cold`, 56ba50c, extracted |
-| undershoot (own) | 0 errors | 0 | tt | `signoff sim ... undershoot --corner tt`, 56ba50c, extracted |
-| undershoot_recovery (stretch) | none | 62 ns | tt, after 50 mV under | same run |
-| overload_recovery (stretch) | none | 118 ns | tt, after VDDA | same run |
-| undershoot_short (own) | 0 errors | 2, missed | tt, 20 and 40 ns at 0 V | `signoff sim ... undershoot_short --corner tt`, dd2e198, extracted |
-| undershoot_wake (own) | 0 errors | 0 | tt, ss_cold, ss_hot, ff_hot | `signoff sim ... undershoot_wake --corner C`, 019adb6 with the bench, extracted |
-| power | at most 600 uW | 594.3 uW | tt | `signoff sim ... power --corner tt`, 019adb6, extracted |
+| core_delay | at most 8 ns | 6.93 ns | ss_hot, 20 mV (5.32 ns at best) | `signoff run signoff/strobe_core.toml -v`, extracted (SIGNOFF PASS) |
+| wake | at most 1 us | 0.898 us | ss_cold | `signoff sim ... wake --corner ss_cold`, extracted |
+| undershoot (own) | 0 errors | 0 | tt, ss_cold, ss_hot, ff_hot | `signoff sim ... undershoot --corner C`, extracted |
+| undershoot_recovery (stretch) | none | 59.9 ns (49.9 to 67.6) | tt (worst ss_hot), after 50 mV under | same runs |
+| overload_recovery (stretch) | none | 115.5 ns (99.4 to 156.8) | tt (worst ss_hot), after VDDA | same runs |
+| undershoot_short (own) | 0 errors | 0 | tt, ss_cold, ss_hot, ff_hot | `signoff sim ... undershoot_short --corner C`, extracted |
+| undershoot_wake (own) | 0 errors | 0 | tt, ss_cold, ss_hot, ff_hot | `signoff sim ... undershoot_wake --corner C`, extracted |
+| power | at most 600 uW | 596.4 uW | tt | `signoff sim ... power --corner tt`, extracted |
 | trim_error | at most 3 mV | 2.06 mV (0.14 to 2.06) | tt, sample 21 of 30 | `signoff sim ... trim --corner tt --samples 30`, 019adb6, extracted |
 | trim_inside | codes 1 to 62 | 20 to 47 | tt, 30 samples | same run |
 | release_trimmed (own) | at least 1 mV | 1.29 mV (1.29 to 3.06) | tt, sample 17 | same run |
