@@ -159,10 +159,11 @@ def measure(work):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     work = folder / "flow"
-    # The flow's Yosys can deadlock with its ABC process at random, both at no
-    # CPU. The flow takes about a minute, so one still running after
-    # WATCHDOG_S is killed with its children and started afresh, at most
-    # ATTEMPTS times in all.
+    # The flow's Yosys deadlocked at random with the ABC process that it fed
+    # through a pipe, both at no CPU; logic/flow.sh now has it start a batch
+    # ABC for each call. The flow takes about a minute, so one still running
+    # after WATCHDOG_S is killed with its children and started afresh, at
+    # most ATTEMPTS times in all.
     for attempt in range(1, ATTEMPTS + 1):
         shutil.rmtree(work, ignore_errors=True)
         with open(folder / "flow.log", "w") as log:

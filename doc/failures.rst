@@ -624,3 +624,20 @@ point of at least 1.29 mV and codes 20 to 47. The trim span from mid code
 fell with the step, from 35.0 to 26.8 mV at the worst corner (ff_hot,
 ``signoff sim ... trimsweep --corner ff_hot``, extracted), still over the 20
 mV that trim_down and trim_up ask.
+
+36. Yosys and ABC deadlocked inside the sign-off run
+=====================================================
+
+In every local CI run the counter's synthesis and the flow's synthesis hung
+inside ``signoff run``, with Yosys blocked reading ABC's output and ABC
+blocked in select on its input, both at no CPU; run alone, they never hung.
+Yosys keeps one stock yosys-abc process for its abc calls and sends each
+command with an echoed end marker through a pipe. In a hung pair ABC had
+taken in the whole command, and a forced flush of its output streams
+released nothing, so the marker was never written. The watchdog's restarts
+hung in the same way. Yosys reuses the process only for its stock
+executable, so logic/abc_fresh.sh, which only starts yosys-abc, is named as
+ABC (``scratchpad -set abc.exe``) in the counter's script and, through
+logic/yosys_fresh_abc.sh as the flow's YOSYS_EXE, in the flow's synthesis.
+Every abc call then runs a batch ABC of its own. The counter's netlist came
+out the same as before.

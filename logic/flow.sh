@@ -18,6 +18,10 @@ mkdir -p "$work/tmp"
 export TMPDIR="$work/tmp"
 export WORK_HOME="$work"
 export NUM_CORES="${NUM_CORES:-2}"
+# The flow's Yosys starts a batch ABC for every abc call (logic/yosys_fresh_abc.sh).
+flow_yosys="$FLOW_HOME/../tools/install/yosys/bin/yosys"
+if [ -x "$flow_yosys" ]; then export STROBE_YOSYS="$flow_yosys"; else export STROBE_YOSYS="$(command -v yosys)"; fi
+export YOSYS_EXE="$root/logic/yosys_fresh_abc.sh"
 
 cd "$work"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/logic/flow/config.mk" finish

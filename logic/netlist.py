@@ -34,6 +34,8 @@ def kit_folder():
 def yosys_script(folder, liberty):
     dont_use = " ".join(f"-dont_use {pattern}" for pattern in DONT_USE)
     return "\n".join([
+        # Every abc call runs a batch ABC of its own (logic/abc_fresh.sh).
+        f"scratchpad -set abc.exe {ROOT / 'logic' / 'abc_fresh.sh'}",
         f"read_liberty -lib {liberty}",
         f"read_slang -j 1 {SOURCE} --top {TOP}",
         f"synth -top {TOP} -flatten",
@@ -59,10 +61,11 @@ def synthesise(folder):
     scratch = folder / "tmp"
     scratch.mkdir(exist_ok=True)
     environment = dict(os.environ, TMPDIR=str(scratch))
-    # Yosys can deadlock with the yosys-abc process it drives through a pipe:
-    # both wait at no CPU, at random. A run takes seconds, so one that is
-    # still going after WATCHDOG_S is killed and started again, at most
-    # ATTEMPTS times in all, and then it fails.
+    # Yosys deadlocked at random with the yosys-abc process that it drove
+    # through a pipe, both at no CPU; the script now starts a batch ABC for
+    # each call. A run takes seconds, so one that is still going after
+    # WATCHDOG_S is killed and started again, at most ATTEMPTS times in all,
+    # and then it fails.
     for attempt in range(1, ATTEMPTS + 1):
         try:
             result = subprocess.run(["yosys", "-q", "-l", str(folder / "synth.log"), "-s", str(script)],
