@@ -623,7 +623,10 @@ of 2.06 mV (scale 0.993 from 20 to 50 mV, sigma 3.3 %), a trimmed release
 point of at least 1.29 mV and codes 20 to 47. The trim span from mid code
 fell with the step, from 35.0 to 26.8 mV at the worst corner (ff_hot,
 ``signoff sim ... trimsweep --corner ff_hot``, extracted), still over the 20
-mV that trim_down and trim_up ask.
+mV that trim_down and trim_up ask. Halving the catch's deep tail afterwards
+(entry 34) removed two devices, so every sample drew new mismatch; the CI
+run of 23ea6da then gave a worst error of 1.96 mV, a trimmed release point
+of at least 1.45 mV and codes 24 to 43.
 
 36. Yosys and ABC deadlocked inside the sign-off run
 =====================================================

@@ -91,36 +91,85 @@ the setting.
 
 ## Results
 
-The preamplifier's undershoot catch, the TEST and READY shifters, the
-counter, its flow, the error model and the tester scan were added after the
-runs of the table below, which stays as the record of commit fd211b3. The
-figures of the present design measured so far are given in the next table,
-each from the run named beside it (a run with no commit named is of the
-commit that last changed this table); every extracted figure comes from the
-core as Magic extracts it from `layout/strobe_core.tcl`. The whole sign-off
-of the present design is printed by CI and is not copied here.
+The table below gives every row that `signoff run signoff/strobe.toml`
+measured in the CI run of commit 23ea6da on a clean clone (`.ci/run` with an
+empty HOME, 28 min 22 s, SIGNOFF OPEN with gain_flatness the one open row),
+with the worst figure, the range over the four corners, settings or samples,
+and where the worst lies. The benches simulate the core as Magic extracts it
+from `layout/strobe_core.tcl` (capacitance only), with the mux, bias cell, DAC
+and shifters as schematics. signoff's own output and `values.csv` call these
+figures "schematic"; that label is wrong (see the 'tool:' row in
+`signoff/pending`). The model rows (model_delay, walk, pulse_walk, jitter,
+scurve_width) come from the error model fitted in the same runs, the counter
+rows from Icarus and the flow rows from the OpenROAD flow. The corners are
+tt, ss_cold, ss_hot and ff_hot of `signoff/strobe.limits.toml`; rows with
+samples ran 30 fixed-seed mismatch samples at tt. Rows marked (own) are the
+project's own; (stretch) rows gate nothing. In the same CI run `signoff run
+signoff/strobe_core.toml` gave SIGNOFF PASS: no DRC error, an LVS match, the
+planted layout slip caught, and core_delay at 20 mV of 5.32 to 6.93 ns
+(worst ss_hot). The four planted faults of the specification were caught
+(bias slip by delay, DAC tap swap by trim_monotonic, counter wrap by
+counter_failures, follower well by LVS).
 
-| Row | Limit | Figure | Where | Run |
-|-----|-------|--------|-------|-----|
-| core_delay | at most 8 ns | 6.93 ns | ss_hot, 20 mV (5.32 ns at best) | `signoff run signoff/strobe_core.toml -v`, extracted (SIGNOFF PASS) |
-| wake | at most 1 us | 0.898 us | ss_cold | `signoff sim ... wake --corner ss_cold`, extracted |
-| undershoot (own) | 0 errors | 0 | tt, ss_cold, ss_hot, ff_hot | `signoff sim ... undershoot --corner C`, extracted |
-| undershoot_recovery (stretch) | none | 59.9 ns (49.9 to 67.6) | tt (worst ss_hot), after 50 mV under | same runs |
-| overload_recovery (stretch) | none | 115.5 ns (99.4 to 156.8) | tt (worst ss_hot), after VDDA | same runs |
-| undershoot_short (own) | 0 errors | 0 | tt, ss_cold, ss_hot, ff_hot | `signoff sim ... undershoot_short --corner C`, extracted |
-| undershoot_wake (own) | 0 errors | 0 | tt, ss_cold, ss_hot, ff_hot | `signoff sim ... undershoot_wake --corner C`, extracted |
-| power | at most 600 uW | 596.4 uW | tt | `signoff sim ... power --corner tt`, extracted |
-| trim_error | at most 3 mV | 2.06 mV (0.14 to 2.06) | tt, sample 21 of 30 | `signoff sim ... trim --corner tt --samples 30`, 019adb6, extracted |
-| trim_inside | codes 1 to 62 | 20 to 47 | tt, 30 samples | same run |
-| release_trimmed (own) | at least 1 mV | 1.29 mV (1.29 to 3.06) | tt, sample 17 | same run |
-| trim_down, trim_up | at least 20 mV | 26.8 and 27.4 mV | ff_hot (tt: 28.2 and 29.9 mV) | `signoff sim ... trimsweep --corner ff_hot` and `--corner tt`, 019adb6, extracted |
-| model_delay | at most 15 % | 0.29 % | tt | `signoff sim ... model --corner tt`, 0d00731, extracted |
-| walk (stretch) | at most 8 ns | 4.84 ns | tt, model | same run |
-| jitter (stretch) | at most 60 ps | 79.9 ps, missed | tt, model estimate | same run |
-| counter_failures, counter_reset | 0 | 0, 0 | Icarus, 7270 checks | `signoff sim ... counter`, 4550ae3; met again in the CI run of c5df421 |
-| flow slack | at least 0 ns | setup 2.62, hold 0.28 ns | slow and fast, 5 % derate, 10 ns | `signoff sim ... flow`, branch of the flow before merging; met again in the CI run of c5df421 |
-| counter_in_channel (own) | 0 errors | 0 | tt | `signoff sim ... channel_full --corner tt`, branch of the counter before merging |
-| tester_scan (own) | at most 1 code | 1 | tt | `signoff sim ... tester_scan --corner tt`, branch of the counter before merging |
+| Row | Limit | Worst | Range | Where (worst) |
+|-----|-------|-------|-------|---------------|
+| delay | at most 8 ns | 6.93 ns | 4.86 to 6.93 | ss_hot, 20 mV |
+| hysteresis | 2 to 10 mV | 2.37 mV | 2.37 to 3.33 | tt, 5 mV |
+| hysteresis_mismatch | 2 to 10 mV | 2.29 mV | 2.29 to 2.51 | tt, 5 mV, 30 samples |
+| trim_error | at most 3 mV | 1.96 mV | 0.093 to 1.96 | tt, 30 samples |
+| trim_inside | codes 1 to 62 | 24 to 43 | | tt, 30 samples |
+| noise | at most 250 uV | 205.6 uV | 177.2 to 205.6 | ss_hot |
+| wake | at most 1 us | 0.901 us | 0.713 to 0.901 | ss_hot |
+| power | at most 600 uW | 596.4 uW | | tt |
+| sleep_current | at most 2 uA | 0.0835 uA | 0.0031 to 0.0835 | ff_hot, 85 C |
+| trim_monotonic | at least 0 mV | 0.684 mV | 0.684 to 0.899 | ff_hot |
+| trim_down | at least 20 mV | 26.76 mV | 26.76 to 29.51 | ff_hot |
+| trim_up | at least 20 mV | 27.43 mV | 27.43 to 32.57 | ff_hot |
+| function | 0 errors | 0 | | every corner |
+| function_mismatch | 0 false hits | 0 | | tt, 30 samples |
+| function_full | 0 errors | 0 | | tt |
+| startup | at most 1 us | 0.518 us | 0.428 to 0.518 | ss_hot |
+| model_delay | at most 15 % | 0.303 % | 0.00052 to 0.303 | ff_hot |
+| counter_failures | 0 | 0 | | Icarus, RTL and synthesised netlist |
+| counter_checks | at least 1000 | 7270 | | Icarus |
+| counter_reset | 0 unknowns | 0 | | Icarus |
+| flow_setup | at least 0 ns | 2.62 ns | | slow corner, 5 % derate |
+| flow_hold | at least 0 ns | 0.279 ns | | fast corner, 5 % derate |
+| flow_corners | at least 2 | 2 | | slow and fast |
+| flow_derate | at least 5 % | 5 % | | |
+| flow_period | at most 10 ns | 10 ns | | HIT clock |
+| flow_violations | 0 | 0 | | routed |
+| core_width | at most 60 um | 56.49 um | | layout |
+| offset_sigma (stretch) | none | 4.41 mV | | tt, sigma of 30 samples before trim |
+| walk (stretch) | at most 8 ns | 5.51 ns | 4.7 to 5.51 | ss_hot |
+| pulse_walk (stretch) | none | 13.19 ns | 12.55 to 13.19 | ss_hot |
+| jitter (stretch) | at most 60 ps | 89.46 ps | 77.85 to 89.46 | ss_hot |
+| scurve_width (stretch) | none | 0.374 mV | 0.311 to 0.374 | ss_hot |
+| core_area (stretch) | none | 13,173 um2 | | layout |
+| counter_in_channel (own) | 0 errors | 0 | | tt |
+| tester_scan (own) | at most 1 code | 0 codes | | tt |
+| gain_flatness (own) | at most 2 % | 4.16 % | 3.65 to 4.16 | ss_hot |
+| undershoot (own) | 0 errors | 0 | | every corner |
+| undershoot_short (own) | 0 errors | 0 | | every corner |
+| undershoot_wake (own) | 0 errors | 0 | | every corner |
+| undershoot_recovery (stretch) | none | 67.61 ns | 49.89 to 67.61 | ss_hot |
+| overload_recovery (stretch) | none | 156.8 ns | 99.44 to 156.8 | ss_hot |
+| release_margin (own) | at least 1 mV | 1.8 mV | 1.8 to 2.46 | ff_hot, 5 mV |
+| release_trimmed (own) | at least 1 mV | 1.45 mV | 1.45 to 2.78 | tt, 5 mV, 30 samples |
+| mux_glitch (own) | at most 2 mV | 0.701 mV | 0.168 to 0.701 | ff_hot |
+| trim_step_flat (own) | at most 10 % | 0.497 % | 0.192 to 0.497 | ff_hot |
+| bias_core_overshoot (own) | at most 10 % | 7.91 % | 5.37 to 7.91 | ss_cold |
+| bias_core_settling (own) | at most 0.6 us | 0.512 us | 0.434 to 0.512 | ss_hot |
+| bias_ctat_overshoot (own) | at most 10 % | 6.43 % | 5.26 to 6.43 | ss_cold |
+| bias_ctat_settling (own) | at most 0.6 us | 0.522 us | 0.418 to 0.522 | ss_hot |
+| sleep_split_vdda_low (own) | at most 2 uA | 0.0749 uA |  | ff_hot vdd=1.62 vddd=1.98 |
+| sleep_split_vddd_low (own) | at most 2 uA | 0.0835 uA |  | ff_hot vdd=1.98 vddd=1.62 |
+| vddd_idle (own) | at most 0.01 uA | 0.00038 uA | 0.00027 to 0.00038 | ff_hot vdd=1.98 vddd=1.98 |
+| shift_delay (own) | at most 20 ns | 1.01 ns | 0.442 to 1.01 | ss_cold |
+| shift_high (own) | at most 10 % | 0 % | | every corner |
+| shift_low (own) | at most 10 % | 9.3e-06 % | 7.6e-07 to 9.3e-06 | ss_cold |
+| shift_vddd_static (own) | at most 0.01 uA | 0.00013 uA | 9.8e-05 to 0.00013 | ff_hot vdd=1.98 vddd=1.98 |
+| shift_vdda_static (own) | at most 0.01 uA | 4.2e-05 uA | 3.2e-05 to 4.2e-05 | ff_hot vdd=1.62 vddd=1.98 |
 
 The table of fd211b3 follows.
 
@@ -174,8 +223,8 @@ drawn core's area is 12,046 um2. `signoff run signoff/strobe_core.toml` in
 the same CI run gave SIGNOFF PASS, with no DRC error, an LVS match, the
 planted layout slip caught, and core_delay at 20 mV of 4.96 (tt), 5.62
 (ss_cold), 6.10 (ss_hot) and 4.48 ns (ff_hot). The model's rows come from
-`benches/model.py` and are not in this table. The counter and flow rows are
-not built yet.
+`benches/model.py` and are not in this table. The counter and flow rows
+were not built at that commit.
 
 Rows not yet met, and parts not yet built, are listed with their figures in
 `signoff/pending`, which CI prints. While any row stands there the verdict is
