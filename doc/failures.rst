@@ -587,8 +587,8 @@ extracted core the scale from 20 to 50 mV was 0.977 on average with a sigma
 of 3.3 % between samples, and the residual at 20 mV reached 0.63 mV.
 
 Trim runs of 30 samples at tt on copies (``signoff sim ... trim --samples
-30``) and single runs with one device moved on purpose gave the
-contributions. Per mV of voltage offset in GT the 50 mV trip moves -0.20 mV
+30``) and single schematic runs with one device moved on purpose gave
+the contributions. Per mV of voltage offset in GT the 50 mV trip moves -0.20 mV
 and per mV in the pair +0.20 mV, because the trim current corrects a
 voltage offset exactly only at the setting where it was found. A 5 %
 mismatch of the GP return changes nothing at 50 mV: current offsets add to
@@ -604,7 +604,7 @@ RS units 2.3 % longer (L=6.60)              schematic: worst 2.72 mV and scale 0
                                             0.3 mV, and RS shares one resistor array
                                             with RL, so it cannot be drawn longer alone
 GT's tail as 8 stacks of two NB units       schematic: the stacks give less current
-(4.5 times the area)                        than four units, scale 0.875, worst 5.53 mV
+(4 times the area)                          than four units, scale 0.875, worst 5.53 mV
 GT's tail as 9 stacks of two NB units       schematic: scale sigma 2.9 % against 3.2 %,
                                             worst 2.95 mV; the worst sample's error
                                             comes from elsewhere, not worth a row of
