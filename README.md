@@ -43,6 +43,20 @@ level is `strobe_channel`. The blocks are listed in the table below.
 | `strobe_shift` | cross-coupled level shifters from VDDA to VDDD for TEST and READY, with VDDD drivers giving TESTD and READYD for the counter |
 | `strobe_counter` | a 7-bit saturating hit counter in SystemVerilog (`logic/`), counting in Gray code while TESTD and READYD are high and cleared while TESTD is low, synthesised onto sky130_fd_sc_hd |
 
+## Operating conditions
+
+VDDA and VDDD each lie within 1.62 to 1.98 V, independent of each other. HIT
+is valid only while both supplies are in that range. READY is a timer from
+EN, so with EN high while the supplies ramp, HIT can pulse once before VDDA
+reaches 1.62 V. EN is raised once the supplies are in range, or HIT is
+ignored until then.
+
+VBL, the 1.0 V baseline reference, must be driven from 100 Ohm or less, as
+in every channel bench. The DAC's tap switches inject their gate charge into
+the trim string, whose middle is VBL. Through a higher impedance, or from one
+weak reference shared between channels, a trim code change while the channel
+is awake can step VBL far enough to fire HIT with no crossing.
+
 ## Bias lines
 
 The blocks share three gate lines from `strobe_bias`. One unit of each line
@@ -118,7 +132,7 @@ counter_failures, follower well by LVS).
 | hysteresis_mismatch | 2 to 10 mV | 2.29 mV | 2.29 to 2.51 | tt, 5 mV, 30 samples |
 | trim_error | at most 3 mV | 1.96 mV | 0.093 to 1.96 | tt, 30 samples |
 | trim_inside | codes 1 to 62 | 24 to 43 | | tt, 30 samples |
-| noise | at most 250 uV | 205.6 uV | 177.2 to 205.6 | ss_hot |
+| noise | at most 250 uV | 205.6 uV | 177.2 to 205.6 | ss_hot, 20 mV (5 and 50 mV not run) |
 | wake | at most 1 us | 0.901 us | 0.713 to 0.901 | ss_hot |
 | power | at most 600 uW | 596.4 uW | | tt |
 | sleep_current | at most 2 uA | 0.0835 uA | 0.0031 to 0.0835 | ff_hot, 85 C |
@@ -196,7 +210,7 @@ models, although its core is the extracted one.
 | trim_error | at most 3 mV | 3.11 mV (0.18 to 3.11), missed | 2.60 mV (0.22 to 2.60) | tt, sample 15 | met |
 | trim_inside | codes 1 to 62 | 23 to 41 | 24 to 44 | tt | met |
 | offset_sigma (stretch) | none | 5.76 mV | 6.41 mV | tt | printed |
-| noise | at most 250 uV | 202 uV (174 to 202) | 205 uV (176 to 205) | ss_hot | met |
+| noise | at most 250 uV | 202 uV (174 to 202) | 205 uV (176 to 205) | ss_hot, 20 mV (5 and 50 mV not run) | met |
 | wake | at most 1 us | 0.878 us (0.700 to 0.878) | 0.889 us (0.706 to 0.889) | ss_hot | met |
 | power | at most 600 uW | 589.2 uW | 589.2 uW | tt | met |
 | sleep_current | at most 2 uA | 0.065 uA (0.003 to 0.065) | 0.083 uA (0.003 to 0.083) | ff_hot, 85 C | met |
